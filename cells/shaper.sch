@@ -4,160 +4,215 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/draw/shaper.py. Make changes there and run make schematics.} -700 -860 0 0 0.3 0.3 {}
-T {CR-RC2 shaper} -700 -760 0 0 0.6 0.6 {}
-C {devices/iopin.sym} -600 -640 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -600 -620 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -600 -600 0 0 {name=p3 lab=in}
-C {devices/ipin.sym} -600 -580 0 0 {name=p4 lab=vbl}
-C {devices/iopin.sym} -600 -560 0 0 {name=p5 lab=ib}
-C {devices/opin.sym} -600 -540 0 0 {name=p6 lab=out}
-T {bias reference} -700 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=Mref L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 -270 0 1 {name=l1 lab=ib}
-C {devices/lab_pin.sym} -620 -300 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} -580 -330 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} -580 -300 0 1 {name=l4 lab=vdd}
-T {10/1 finger, ib pin 0.45 V at ss_cold} -480 -305 0 0 0.2 0.2 {}
-T {stage 1, CR into o1} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cin W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l5 lab=sum1}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l6 lab=in}
-T {6 pF, less Rf1 noise at the CSA input} 110 -305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=Cf1 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -330 0 0 {name=l7 lab=sum1}
-C {devices/lab_pin.sym} 400 -270 0 0 {name=l8 lab=o1}
-T {equal to Cin, o1 stays above 0.2 V} 510 -305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=Rf1 W=1 L=512.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -330 0 0 {name=l9 lab=o1}
-C {devices/lab_pin.sym} 800 -270 0 0 {name=l10 lab=sum1}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l11 lab=vss}
-T {167k, 1 us with Cf1} 910 -305 0 0 0.2 0.2 {}
-T {stage 1 amplifier} 0 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mtail1 L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l12 lab=tail1}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=ib}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l15 lab=vdd}
-T {3 fingers, 30 uA} 520 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Msource1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l16 lab=o1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=ib}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
-T {4 fingers, 40 uA} 1320 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=Minm1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l20 lab=diode1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=sum1}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l22 lab=tail1}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l23 lab=vdd}
-T {lvt pair for the 0.45 V input} 120 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=Minp1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l24 lab=first1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=vbl}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l26 lab=tail1}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l27 lab=vdd}
-T {body on vdd, drain headroom at ff_hot} 520 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Ccomp1 W=31.623 L=31.623 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l28 lab=first1}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l29 lab=zero1}
-T {2 pF Miller} 910 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mdiode1 L=8 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l30 lab=diode1}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l31 lab=diode1}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l33 lab=vss}
-T {32/8 load against 1/f noise} 120 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=Mmirror1 L=8 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l34 lab=first1}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l35 lab=diode1}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rzero1 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l38 lab=zero1}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l39 lab=o1}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l40 lab=vss}
-T {4.3k, zero above 1/gm of Mdrive1} 910 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=Mdrive1 L=2 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l41 lab=o1}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l42 lab=first1}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l44 lab=vss}
-T {28/2 matches the load Vgs at 40 uA} 1320 395 0 0 0.2 0.2 {}
-T {stage 2, MFB low-pass into out} 0 630 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=R1 W=1 L=184 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 720 0 0 {name=l45 lab=o1}
-C {devices/lab_pin.sym} 0 780 0 0 {name=l46 lab=mid}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l47 lab=vss}
-T {gain trim, about -0.7 % gain per % of L} 110 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 750 0 0 {name=R2 W=1 L=3077 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 720 0 0 {name=l48 lab=out}
-C {devices/lab_pin.sym} 400 780 0 0 {name=l49 lab=mid}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l50 lab=vss}
-T {1M, 1 us with C2} 510 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 750 0 0 {name=R3 W=1 L=187.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 720 0 0 {name=l51 lab=mid}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l52 lab=sum2}
-C {devices/lab_pin.sym} 780 750 0 0 {name=l53 lab=vss}
-T {R2/(K2+1), least C1/C2} 910 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 750 0 0 {name=C1 W=89.44 L=89.44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 720 0 0 {name=l54 lab=mid}
-C {devices/lab_pin.sym} 1200 780 0 0 {name=l55 lab=vss}
-T {16 pF = (K2+1) C2} 1310 745 0 0 0.2 0.2 {}
-T {C1 returns to vss. On vbl its signal current moved
-the high-impedance baseline by 3% of the pulse.} 1200 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=C2 W=22.36 L=22.36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 720 0 0 {name=l56 lab=sum2}
-C {devices/lab_pin.sym} 1600 780 0 0 {name=l57 lab=out}
-T {1 pF} 1710 745 0 0 0.2 0.2 {}
-T {stage 2 amplifier} 0 900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=Mtail2 L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l58 lab=tail2}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l59 lab=ib}
-C {devices/lab_pin.sym} 420 970 0 1 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 420 1000 0 1 {name=l61 lab=vdd}
-T {6 fingers, 60 uA for bandwidth} 520 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=Msource2 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l62 lab=out}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l63 lab=ib}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l65 lab=vdd}
-T {10 fingers, 100 uA into 2 pF} 1320 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Minm2 L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l66 lab=diode2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l67 lab=sum2}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l68 lab=tail2}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l69 lab=vdd}
-T {120/1 for gm, 1/f noise and offset} 120 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Minp2 L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l70 lab=first2}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l71 lab=vbl}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l72 lab=tail2}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l73 lab=vdd}
-T {body on vdd, drain headroom at ff_hot} 520 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=Ccomp2 W=27.386 L=27.386 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l74 lab=first2}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l75 lab=zero2}
-T {1.5 pF, about 30 MHz crossing} 910 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Mdiode2 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l76 lab=diode2}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l77 lab=diode2}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l79 lab=vss}
-T {24/6 load, shorter for the mirror pole} 120 1395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=Mmirror2 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 1 {name=l80 lab=first2}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l81 lab=diode2}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 420 1400 0 1 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 1400 0 0 {name=Rzero2 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l84 lab=zero2}
-C {devices/lab_pin.sym} 800 1430 0 0 {name=l85 lab=out}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l86 lab=vss}
-T {4.3k, cancels the output pole} 910 1395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=Mdrive2 L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l87 lab=out}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l88 lab=first2}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l90 lab=vss}
-T {64/1, 0.1 V of Vdsat so negative pulses stay linear down to 0.2 V; no longer matched to the load, it costs about 35 mV of offset at out} 1320 1395 0 0 0.2 0.2 {}
+T {CR-RC2 shaper} -500 -800 0 0 0.6 0.6 {}
+T {bias reference} -340 -680 0 0 0.4 0.4 {}
+T {stage 1, CR into o1} 0 -680 0 0 0.4 0.4 {}
+T {stage 2, MFB low-pass into out} 960 -680 0 0 0.4 0.4 {}
+T {10/1, ib pin 0.45 V at ss_cold} -200 -510 0 0 0.2 0.2 {}
+T {6 pF, less Rf1 noise at the CSA input} -330 -40 0 0 0.2 0.2 {}
+T {167k, 1 us with Cf1} 110 -370 0 0 0.2 0.2 {}
+T {equal to Cin, o1 stays above 0.2 V} 110 -250 0 0 0.2 0.2 {}
+T {3 fingers, 30 uA} 500 -510 0 0 0.2 0.2 {}
+T {4 fingers, 40 uA} 940 -510 0 0 0.2 0.2 {}
+T {lvt pair for the 0.45 V input} 340 -70 0 0 0.2 0.2 {}
+T {body on vdd, drain headroom at ff_hot} 600 -50 0 0 0.2 0.2 {}
+T {2 pF Miller} 600 40 0 0 0.2 0.2 {}
+T {4.3k, zero above
+1/gm of Mdrive1} 720 190 0 0 0.2 0.2 {}
+T {32/8 load against 1/f noise} 100 330 0 0 0.2 0.2 {}
+T {28/2 matches the load
+Vgs at 40 uA} 940 330 0 0 0.2 0.2 {}
+T {gain trim, about -0.7 %
+gain per % of L} 870 100 0 0 0.2 0.2 {}
+T {1M, 1 us with C2} 1200 -395 0 0 0.2 0.2 {}
+T {R2/(K2+1), least C1/C2} 1180 100 0 0 0.2 0.2 {}
+T {16 pF = (K2+1) C2} 1190 160 0 0 0.2 0.2 {}
+T {C1 returns to vss. On vbl its signal
+current moved the high-impedance
+baseline by 3% of the pulse.} 1100 250 0 0 0.2 0.2 {}
+T {1 pF} 1380 -290 0 0 0.2 0.2 {}
+T {6 fingers, 60 uA for bandwidth} 1540 -510 0 0 0.2 0.2 {}
+T {10 fingers, 100 uA into 2 pF} 1980 -510 0 0 0.2 0.2 {}
+T {120/1 for gm, 1/f noise and offset} 1380 -70 0 0 0.2 0.2 {}
+T {body on vdd, drain headroom at ff_hot} 1640 -50 0 0 0.2 0.2 {}
+T {1.5 pF, about 30 MHz crossing} 1640 40 0 0 0.2 0.2 {}
+T {24/6 load, shorter
+for the mirror pole} 1180 330 0 0 0.2 0.2 {}
+T {4.3k, cancels
+the output pole} 1760 190 0 0 0.2 0.2 {}
+T {64/1 for 0.1 V of Vdsat} 1980 330 0 0 0.2 0.2 {}
+T {Mdrive2 is sized for 0.1 V of Vdsat, so negative
+pulses stay linear down to 0.2 V. It no longer
+matches the load, which costs about 35 mV of
+offset at out.} 1980 380 0 0 0.2 0.2 {}
+N -500 -600 1900 -600 {lab=vdd}
+N -500 480 1900 480 {lab=vss}
+N -280 -600 -280 -530 {lab=vdd}
+N -280 -500 -250 -500 {lab=vdd}
+N -320 -500 -340 -500 {lab=ib}
+N -340 -500 -340 -420 {lab=ib}
+N -500 -420 -340 -420 {lab=ib}
+N -340 -420 -280 -420 {lab=ib}
+N -280 -470 -280 -420 {lab=ib}
+N -280 -420 380 -420 {lab=ib}
+N 380 -500 380 -420 {lab=ib}
+N 380 -420 820 -420 {lab=ib}
+N 820 -500 820 -420 {lab=ib}
+N 820 -420 1420 -420 {lab=ib}
+N 1420 -500 1420 -420 {lab=ib}
+N 1420 -420 1860 -420 {lab=ib}
+N 1860 -500 1860 -420 {lab=ib}
+N -500 0 -150 0 {lab=in}
+N -90 0 280 0 {lab=sum1}
+N -60 0 -60 -260 {lab=sum1}
+N -60 -260 -60 -380 {lab=sum1}
+N -60 -260 -10 -260 {lab=sum1}
+N -60 -380 -10 -380 {lab=sum1}
+N 20 -360 20 -330 {lab=vss}
+N 50 -380 90 -380 {lab=o1}
+N 90 -380 90 -260 {lab=o1}
+N 50 -260 90 -260 {lab=o1}
+N 90 -260 860 -260 {lab=o1}
+N 420 -600 420 -530 {lab=vdd}
+N 420 -500 450 -500 {lab=vdd}
+N 420 -470 420 -100 {lab=tail1}
+N 320 -100 520 -100 {lab=tail1}
+N 320 -100 320 -30 {lab=tail1}
+N 520 -100 520 -30 {lab=tail1}
+N 320 0 350 0 {lab=vdd}
+N 520 0 490 0 {lab=vdd}
+N 560 0 590 0 {lab=vbl}
+N 320 30 320 310 {lab=diode1}
+N 360 340 480 340 {lab=diode1}
+N 380 260 380 340 {lab=diode1}
+N 320 260 380 260 {lab=diode1}
+N 320 340 290 340 {lab=vss}
+N 520 340 550 340 {lab=vss}
+N 320 370 320 480 {lab=vss}
+N 520 370 520 480 {lab=vss}
+N 520 30 520 310 {lab=first1}
+N 520 80 610 80 {lab=first1}
+N 670 80 760 80 {lab=zero1}
+N 820 80 860 80 {lab=o1}
+N 790 100 790 140 {lab=vss}
+N 520 240 800 240 {lab=first1}
+N 800 240 800 340 {lab=first1}
+N 800 340 820 340 {lab=first1}
+N 860 -600 860 -530 {lab=vdd}
+N 860 -500 890 -500 {lab=vdd}
+N 860 -470 860 310 {lab=o1}
+N 860 370 860 480 {lab=vss}
+N 860 340 890 340 {lab=vss}
+N 860 0 970 0 {lab=o1}
+N 1000 20 1000 60 {lab=vss}
+N 1030 0 1130 0 {lab=mid}
+N 1080 -360 1080 0 {lab=mid}
+N 1080 0 1080 130 {lab=mid}
+N 1080 190 1080 480 {lab=vss}
+N 1160 20 1160 60 {lab=vss}
+N 1190 0 1320 0 {lab=sum2}
+N 1240 0 1240 -260 {lab=sum2}
+N 1240 -260 1290 -260 {lab=sum2}
+N 1350 -260 1900 -260 {lab=out}
+N 1080 -360 1130 -360 {lab=mid}
+N 1190 -360 1900 -360 {lab=out}
+N 1160 -340 1160 -300 {lab=vss}
+N 1460 -600 1460 -530 {lab=vdd}
+N 1460 -500 1490 -500 {lab=vdd}
+N 1460 -470 1460 -100 {lab=tail2}
+N 1360 -100 1560 -100 {lab=tail2}
+N 1360 -100 1360 -30 {lab=tail2}
+N 1560 -100 1560 -30 {lab=tail2}
+N 1360 0 1390 0 {lab=vdd}
+N 1560 0 1530 0 {lab=vdd}
+N 1600 0 1630 0 {lab=vbl}
+N 1360 30 1360 310 {lab=diode2}
+N 1400 340 1520 340 {lab=diode2}
+N 1420 260 1420 340 {lab=diode2}
+N 1360 260 1420 260 {lab=diode2}
+N 1360 340 1330 340 {lab=vss}
+N 1560 340 1590 340 {lab=vss}
+N 1360 370 1360 480 {lab=vss}
+N 1560 370 1560 480 {lab=vss}
+N 1560 30 1560 310 {lab=first2}
+N 1560 80 1650 80 {lab=first2}
+N 1710 80 1800 80 {lab=zero2}
+N 1860 80 1900 80 {lab=out}
+N 1830 100 1830 140 {lab=vss}
+N 1560 240 1840 240 {lab=first2}
+N 1840 240 1840 340 {lab=first2}
+N 1840 340 1860 340 {lab=first2}
+N 1900 -600 1900 -530 {lab=vdd}
+N 1900 -500 1930 -500 {lab=vdd}
+N 1900 -470 1900 310 {lab=out}
+N 1900 370 1900 480 {lab=vss}
+N 1900 340 1930 340 {lab=vss}
+N 1900 0 2040 0 {lab=out}
+C {devices/iopin.sym} -500 -600 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -500 480 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -500 0 0 0 {name=p3 lab=in}
+C {devices/ipin.sym} -500 60 0 0 {name=p4 lab=vbl}
+C {devices/iopin.sym} -500 -420 0 1 {name=p5 lab=ib}
+C {devices/opin.sym} 2040 0 0 0 {name=p6 lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -500 0 0 {name=Mref L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -250 -500 0 1 {name=l1 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 0 1 0 {name=Cin W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_wire.sym} 240 0 0 0 {name=l2 lab=sum1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -260 3 0 {name=Cf1 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 -380 1 1 {name=Rf1 W=1 L=512.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -330 1 0 {name=l3 lab=vss}
+C {devices/lab_wire.sym} 300 -260 0 0 {name=l4 lab=o1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mtail1 L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 450 -500 0 1 {name=l5 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -500 0 0 {name=Msource1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 890 -500 0 1 {name=l6 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=Minm1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 350 0 0 1 {name=l7 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 1 {name=Minp1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 490 0 0 0 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 590 0 0 1 {name=l9 lab=vbl}
+C {devices/lab_wire.sym} 470 -100 0 0 {name=l10 lab=tail1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 80 3 0 {name=Ccomp1 W=31.623 L=31.623 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 340 0 1 {name=Mdiode1 L=8 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 290 340 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 340 0 0 {name=Mmirror1 L=8 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 550 340 0 1 {name=l12 lab=vss}
+C {devices/lab_wire.sym} 360 260 0 0 {name=l13 lab=diode1}
+C {devices/lab_wire.sym} 640 240 0 0 {name=l14 lab=first1}
+C {sky130_fd_pr/res_high_po.sym} 790 80 3 0 {name=Rzero1 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 790 140 1 0 {name=l15 lab=vss}
+C {devices/lab_wire.sym} 755 80 0 0 {name=l16 lab=zero1}
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=Mdrive1 L=2 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 890 340 0 1 {name=l17 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 3 0 {name=R1 W=1 L=184 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 60 1 0 {name=l18 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 -360 1 1 {name=R2 W=1 L=3077 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 -300 1 0 {name=l19 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 0 3 0 {name=R3 W=1 L=187.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 60 1 0 {name=l20 lab=vss}
+C {devices/lab_wire.sym} 1120 0 0 0 {name=l21 lab=mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 160 0 0 {name=C1 W=89.44 L=89.44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -260 3 0 {name=C2 W=22.36 L=22.36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_wire.sym} 1300 0 0 0 {name=l22 lab=sum2}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -500 0 0 {name=Mtail2 L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1490 -500 0 1 {name=l23 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -500 0 0 {name=Msource2 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1930 -500 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 0 0 0 {name=Minm2 L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1390 0 0 1 {name=l25 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 0 0 1 {name=Minp2 L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1530 0 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 1630 0 0 1 {name=l27 lab=vbl}
+C {devices/lab_wire.sym} 1510 -100 0 0 {name=l28 lab=tail2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 80 3 0 {name=Ccomp2 W=27.386 L=27.386 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 340 0 1 {name=Mdiode2 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1330 340 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 340 0 0 {name=Mmirror2 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1590 340 0 1 {name=l30 lab=vss}
+C {devices/lab_wire.sym} 1400 260 0 0 {name=l31 lab=diode2}
+C {devices/lab_wire.sym} 1680 240 0 0 {name=l32 lab=first2}
+C {sky130_fd_pr/res_high_po.sym} 1830 80 3 0 {name=Rzero2 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1830 140 1 0 {name=l33 lab=vss}
+C {devices/lab_wire.sym} 1795 80 0 0 {name=l34 lab=zero2}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 340 0 0 {name=Mdrive2 L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1930 340 0 1 {name=l35 lab=vss}
