@@ -44,12 +44,12 @@ T {test gate} 6080 395 0 0 0.2 0.2 {}
 T {grounds the test capacitor
 when disabled} 6560 620 0 0 0.2 0.2 {}
 T {test capacitor, same as Cf,
-each one of four 7.4 um units,
+each one of four 7.5 um units,
 common-centroid in the layout} 6700 320 0 0 0.2 0.2 {}
 T {input, 300 uA, 3600 um2 of gate for
 flicker noise, each one of four
 segments, ABBA BAAB in the layout} 7700 110 0 0 0.2 0.2 {}
-T {Cf, each one of four 7.4 um units, 460 fF
+T {Cf, each one of four 7.5 um units, 460 fF
 in all for 7.9 mV/fC on the extracted core,
 common-centroid in the layout} 7700 -690 0 0 0.2 0.2 {}
 T {clamp, below 1 pA at +0.2 V,
@@ -110,12 +110,12 @@ T {test gate} 18480 395 0 0 0.2 0.2 {}
 T {grounds the test capacitor
 when disabled} 18960 620 0 0 0.2 0.2 {}
 T {test capacitor, same as Cf,
-each one of four 7.4 um units,
+each one of four 7.5 um units,
 common-centroid in the layout} 19100 320 0 0 0.2 0.2 {}
 T {input, 300 uA, 3600 um2 of gate for
 flicker noise, each one of four
 segments, ABBA BAAB in the layout} 20100 110 0 0 0.2 0.2 {}
-T {Cf, each one of four 7.4 um units, 460 fF
+T {Cf, each one of four 7.5 um units, 460 fF
 in all for 7.9 mV/fC on the extracted core,
 common-centroid in the layout} 20100 -690 0 0 0.2 0.2 {}
 T {clamp, below 1 pA at +0.2 V,
@@ -584,20 +584,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 9400 180 0 0 {name=Mns_c L=6.0 W=80.0 nf=8 mult=1
 C {devices/lab_pin.sym} 9340 180 0 0 {name=l30 lab=nbs_c}
 C {devices/lab_pin.sym} 9450 180 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 9900 60 0 0 {name=Cc_c W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7700 -520 0 0 {name=Cf_c1 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 -520 0 0 {name=Cf_c2 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8100 -520 0 0 {name=Cf_c3 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8300 -520 0 0 {name=Cf_c4 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7700 -520 0 0 {name=Cf_c1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 -520 0 0 {name=Cf_c2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8100 -520 0 0 {name=Cf_c3 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8300 -520 0 0 {name=Cf_c4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 9060 -520 2 1 {name=Mf_c L=16.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8900 -520 2 0 {name=Mr_c L=16.0 W=20.0 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8560 -520 2 1 {name=Mcl_c L=16.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8610 -520 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10600 -60 0 0 {name=Mfo_c L=0.8 W=2400 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 10650 -60 0 1 {name=l33 lab=out_c}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6700 460 0 0 {name=Ct_c1 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6900 460 0 0 {name=Ct_c2 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7100 460 0 0 {name=Ct_c3 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7300 460 0 0 {name=Ct_c4 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6700 460 0 0 {name=Ct_c1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6900 460 0 0 {name=Ct_c2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7100 460 0 0 {name=Ct_c3 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7300 460 0 0 {name=Ct_c4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 500 0 0 {name=Mtn_c L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5940 500 0 0 {name=l34 lab=ten_c}
 C {devices/lab_pin.sym} 6050 500 0 1 {name=l35 lab=vss}
@@ -680,20 +680,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 21800 180 0 0 {name=Mns_nc L=6.0 W=80.0 nf=8 mult
 C {devices/lab_pin.sym} 21740 180 0 0 {name=l84 lab=nbs_nc}
 C {devices/lab_pin.sym} 21850 180 0 1 {name=l85 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 22300 60 0 0 {name=Cc_nc W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20100 -520 0 0 {name=Cf_nc1 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20300 -520 0 0 {name=Cf_nc2 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20500 -520 0 0 {name=Cf_nc3 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20700 -520 0 0 {name=Cf_nc4 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20100 -520 0 0 {name=Cf_nc1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20300 -520 0 0 {name=Cf_nc2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20500 -520 0 0 {name=Cf_nc3 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20700 -520 0 0 {name=Cf_nc4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 21460 -520 2 1 {name=Mf_nc L=16.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 21300 -520 2 0 {name=Mr_nc L=16.0 W=20.0 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 20960 -520 2 1 {name=Mcl_nc L=16.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 21010 -520 0 1 {name=l86 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 23000 -60 0 0 {name=Mfo_nc L=0.8 W=2400 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 23050 -60 0 1 {name=l87 lab=out_nc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 19100 460 0 0 {name=Ct_nc1 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 19300 460 0 0 {name=Ct_nc2 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 19500 460 0 0 {name=Ct_nc3 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 19700 460 0 0 {name=Ct_nc4 W=7.4 L=7.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 19100 460 0 0 {name=Ct_nc1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 19300 460 0 0 {name=Ct_nc2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 19500 460 0 0 {name=Ct_nc3 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 19700 460 0 0 {name=Ct_nc4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 18400 500 0 0 {name=Mtn_nc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 18340 500 0 0 {name=l88 lab=ten_nc}
 C {devices/lab_pin.sym} 18450 500 0 1 {name=l89 lab=vss}

@@ -50,8 +50,9 @@ proc stub {channel net x y} {
 
 # place a kit MOSFET by its diffusion centre and bring out s d g b
 # Gate contacts are on top only, the guard ring is the body with metal 1 along its
-# bottom, and the stubs leave on the left (gate, source) and right (drain, body).
-proc mos {name model cx cy w l nf nets channel {gate_channel ""}} {
+# bottom, and the stubs leave on one side (gate, source) and the other (drain, body).
+# A mirrored device, in chain nc, leads its gate and source out to the right.
+proc mos {name model cx cy w l nf nets channel {gate_channel ""} {mirror 0}} {
     if {$gate_channel eq ""} {set gate_channel $channel}
     set pitch [expr {$l + 0.29}]
     set half [expr {$nf * $pitch / 2.0}]
@@ -60,11 +61,12 @@ proc mos {name model cx cy w l nf nets channel {gate_channel ""}} {
     box values $x0 $y0 $x0 $y0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf \
         guard 1 topc 1 botc 0 viagb 100
+    set lead [expr {$mirror ? 1 : -1}]
     set edge [expr {$half + 0.835}]
-    set xs [expr {$cx - $edge - 0.6}]
-    set xg [expr {$cx - $edge - 1.4}]
-    set xd [expr {$cx + $edge + 0.6}]
-    set xb [expr {$cx + $edge + 1.4}]
+    set xs [expr {$cx + $lead * ($edge + 0.6)}]
+    set xg [expr {$cx + $lead * ($edge + 1.4)}]
+    set xd [expr {$cx - $lead * ($edge + 0.6)}]
+    set xb [expr {$cx - $lead * ($edge + 1.4)}]
     if {$nf == 1} {
         set ys $cy
         set yd $cy
@@ -73,28 +75,29 @@ proc mos {name model cx cy w l nf nets channel {gate_channel ""}} {
         set yd [expr {$cy + $w/2.0 - 0.25}]
     }
 
-    # sources on even strips, drains on odd ones
-    set first_odd ""
+    # sources on every other strip, counted from the source side
+    set sources [list $xs]
+    set drains [list $xd]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf/2.0) * $pitch}]
-        if {$k % 2 == 0} {
+        if {($mirror ? $nf - $k : $k) % 2 == 0} {
             via1 $x $ys
-            set last_even $x
+            lappend sources $x
         } else {
             via1 $x $yd
-            if {$first_odd eq ""} {set first_odd $x}
-            set last_odd $x
+            lappend drains $x
         }
     }
-    rect m2 $xs [expr {$ys-0.15}] $last_even [expr {$ys+0.15}]
-    rect m2 $first_odd [expr {$yd-0.15}] $xd [expr {$yd+0.15}]
+    rect m2 [tcl::mathfunc::min {*}$sources] [expr {$ys-0.15}] [tcl::mathfunc::max {*}$sources] [expr {$ys+0.15}]
+    rect m2 [tcl::mathfunc::min {*}$drains] [expr {$yd-0.15}] [tcl::mathfunc::max {*}$drains] [expr {$yd+0.15}]
     stub $channel [dict get $nets s] $xs $ys
     stub $channel [dict get $nets d] $xd $yd
 
     # gate pads joined on metal 1
     if {[string match p* $model]} {set pad 0.205} else {set pad 0.16}
     set yg [expr {$cy + $w/2.0 + $pad + 0.115}]
-    rect m1 $xg [expr {$yg-0.115}] [expr {$cx + $half - 0.145}] [expr {$yg+0.115}]
+    set pads [expr {$half - 0.145}]
+    rect m1 [expr {min($xg, $cx - $pads)}] [expr {$yg-0.115}] [expr {max($xg, $cx + $pads)}] [expr {$yg+0.115}]
     if {$gate_channel ne $channel} {
         # a gate that leaves upward does so over a finger, clear of the stubs beside it
         set xg [expr {$cx + $pitch / 2.0}]
@@ -104,7 +107,7 @@ proc mos {name model cx cy w l nf nets channel {gate_channel ""}} {
 
     # body from the ring's bottom side
     set yr [expr {$cy - $w/2.0 - 0.475}]
-    rect m1 [expr {$cx + $half}] [expr {$yr-0.115}] $xb [expr {$yr+0.115}]
+    rect m1 [expr {$cx - $lead * $half}] [expr {$yr-0.115}] $xb [expr {$yr+0.115}]
     via1 $xb $yr
     stub $channel [dict get $nets b] $xb $yr
 }
@@ -126,19 +129,19 @@ proc mim {name x y a} {
 # Centre: the capacitor array over the 2 x 4 input block. Chain c is to the left
 # and chain nc mirrors it to the right, each behind a corridor of trunks.
 set centre 58.0
-set unit 7.4
+set unit 7.5
 set gap 0.6
 
 # tracks of each channel, top down
 set tracks {
-    x   {vdd tp in_c in_nc vo_c vo_nc tpn_c tpn_nc vss}
-    y1  {in_c in_nc fold_c fold_nc vss}
-    y2  {fold_c fold_nc vss}
-    c1  {vdd fold pbs out ib pcas nb ncas gn tenb ten tp tpn}
+    x   {tpn_c tpn_nc vo_c vo_nc vdd in_c vss in_nc}
+    y1  {in_c in_nc vss fold_c fold_nc}
+    y2  {fold_c fold_nc vss tp}
+    c1  {fold vdd pbs ib out pcas nb ncas gn tenb ten tp tpn}
     c2  {vdd pbs ib gp}
     c3  {fold vo pcas vdd in irst vss gp nb ncas tp ten tpn tenb}
     c4  {irst vo}
-    c5  {vss vo out nmid nbs ncas}
+    c5  {vo out nmid ncas vss nbs}
     c6  {vss nbs gn nb}
 }
 
@@ -197,7 +200,7 @@ set groups {
 }
 set plate_w [expr {$unit + 1.86}]
 set plate_h [expr {$unit + 0.4}]
-set column_pitch [expr {$plate_w + 7.0}]
+set column_pitch [expr {$plate_w + 7.8}]
 set row_pitch [expr {$plate_h + 1.2}]
 set array_x [expr {-(5 * $column_pitch + $plate_w) / 2.0}]
 set array_y 148.5
@@ -243,10 +246,17 @@ rect m3 [expr {$array_x - 0.66}] [expr {$array_y - 2.2}] [expr {$array_x - 0.34}
 via2 [expr {$array_x - 0.5}] [expr {$array_y - 2.2}]
 stub x vss [expr {$array_x - 0.5}] [expr {$array_y - 2.2}]
 
-# bottom plates take the first lines of a gap, top plates the last ones
-foreach spur [lsort -index 1 $spurs] {
-    lassign $spur gap side net x y
-    line $gap $net
+# Bottom plates take the first lines of a gap and top plates the last ones, with a
+# vss line between the two groups, so that no output or test line runs beside an input.
+foreach side {bottom top} {
+    foreach spur $spurs {
+        lassign $spur gap spur_side net x y
+        if {$spur_side ne $side} continue
+        if {$side eq "top" && [dict exists $lines $gap] && [lsearch [dict get $lines $gap] in_*] < 0} {
+            line $gap vss
+        }
+        line $gap $net
+    }
 }
 set line_top [dict create]
 foreach spur $spurs {
@@ -256,6 +266,14 @@ foreach spur $spurs {
     via3 $xg $y
     set key "$gap $net"
     if {![dict exists $line_top $key] || [dict get $line_top $key] < $y} {dict set line_top $key $y}
+}
+dict for {gap nets} $lines {
+    if {[lsearch -exact $nets vss] < 0} continue
+    set top 0
+    foreach net $nets {
+        if {[dict exists $line_top "$gap $net"]} {set top [expr {max($top, [dict get $line_top "$gap $net"])}]}
+    }
+    dict set line_top "$gap vss" $top
 }
 dict for {key top} $line_top {
     lassign $key gap net
@@ -348,7 +366,7 @@ foreach {chain side} {c -1 nc 1} {
                 set nets [list s [net $s $chain] d [net $d $chain] g [net $g $chain] b [net $b $chain]]
                 set finger [expr {double($w) / $nf}]
                 mos ${name}_$chain $model [expr {$side * ($u + $width / 2.0)}] [expr {$yb + $finger / 2.0}] \
-                    $finger $l $nf $nets $channel
+                    $finger $l $nf $nets $channel $channel [expr {$side > 0}]
             }
             set u [expr {$u + $width + $gap}]
         }
@@ -391,10 +409,12 @@ foreach entry $stubs {
         }
     }
 }
-foreach net $shared {
-    foreach side {-1 1} {
-        if {![dict exists $spans [list x $net $side]] && [lsearch -exact [dict get $tracks x] $net] >= 0} {
-            dict set spans [list x $net $side] {0 0}
+foreach channel {x y1 y2} {
+    foreach net $shared {
+        foreach side {-1 1} {
+            if {![dict exists $spans [list $channel $net $side]] && [lsearch -exact [dict get $tracks $channel] $net] >= 0} {
+                dict set spans [list $channel $net $side] {0 0}
+            }
         }
     }
 }
