@@ -3,15 +3,19 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CELLS := csa_pair diffamp shaper trigger bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUT := build/layout/csa_pair.gds
+EXTRACTED := build/extracted/csa_pair.spice
 CONFIG := signoff/empra.toml
 RECORDS := benches/records.toml
 CORNER ?= tt
 
-.PHONY: all netlists schematics deps test event signoff powerup overload plots
+.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,8 +26,20 @@ build/netlist/%.spice: cells/%.sch
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/draw/$$cell.py || exit 1; done
+# the drawn core, which every channel run simulates extracted
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/csa_pair.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_pair.tcl > build/layout/magic.log 2>&1 \
+		|| { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# the flat netlist that signoff simulates, for the stability probe's test
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) build/netlist/csa_pair.spice
+	signoff extract signoff/csa_pair.toml csa_pair
 
 build/deps.stamp: requirements.txt
 	@mkdir -p build
@@ -32,26 +48,31 @@ build/deps.stamp: requirements.txt
 
 deps: build/deps.stamp
 
-test: deps
+test: deps netlists extracted
 	$(PYTHON) -m pytest -q tests
 
 # one CPG event at G = 1, plotted
-event: deps netlists
+event: deps netlists layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/event
 	$(PYTHON) -m empra.plot event build/event/spec/function/$(CORNER) build/event.png
 
-signoff: deps netlists
+signoff: deps netlists layout
 	signoff run $(CONFIG)
 
 # recorded runs outside CI
-powerup: deps netlists
+powerup: deps netlists layout
 	signoff sim $(RECORDS) powerup --corner $(CORNER) --samples 0 --out build/powerup
 
-overload: deps netlists
+overload: deps netlists layout
 	signoff sim $(RECORDS) overload --corner $(CORNER) --samples 0 --out build/overload
 
+# shortest benches at the crossings of the ranges, outside CI
+crossings: deps netlists layout
+	$(PYTHON) -m empra.crossings
+
 # datasheet plots, written from the sign-off run's typical corner
-plots: deps
+plots: deps layout
 	$(PYTHON) -m empra.plot pulses build/signoff/empra/spec/linearity/tt doc/pulses.png
 	$(PYTHON) -m empra.plot spectrum build/signoff/empra/spec/noise/tt doc/noise.png
 	$(PYTHON) -m empra.plot event build/signoff/empra/spec/function/tt doc/event.png
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/layout.png

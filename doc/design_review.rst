@@ -62,3 +62,63 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - minor
      - Each event runs in its own short transient from the operating point, and faults are aimed at short rows without samples.
      - CI's log, and the timing recorded in the README.
+
+Second round
+============
+
+The first cut, its netlists, benches and waveforms were reviewed in the same way, and a second reading of the plan against the requirements added two cases (S1 and S2). The plan of the drawn core was then reviewed once more (S7 to S9). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Read as a CR into an amplifier pole plus two more poles, the plan's shaper was CR-RC³: it would peak at 3.0 us with about 6.6 mV/fC, and a stage 1 made of the CR alone would clip near 78 fC.
+     - serious for the plan
+     - None in the circuit, which already has exactly three poles: stage 1 is the input capacitor into an amplifier with R parallel to C in its feedback. The plan now says so.
+     - Bench gain (peaking_us, 2.14 us at tt) and bench linearity (100 fC point) at every corner.
+   * - S2
+     - The reference buffer is a feedback amplifier whose load changes with G, and its loop was probed at G = 1 only. A nearly unstable buffer at G = 0 would ring where the shaper and the G = 0 subtraction hide it.
+     - serious
+     - The stability bench breaks every loop, the reference buffer's included, at G = 1 and at G = 0, and each figure is the smallest margin of its loops.
+     - Bench stability (diff_pm_deg) at every corner. The buffer's margin falls from 84 to 77 degrees at G = 0 at tt.
+   * - S3
+     - The leaf schematics were written by a script as a grid of devices with a label on every pin, so no mirror, pair or feedback path could be seen.
+     - serious for the design review
+     - Every leaf cell is an xschem schematic drawn with wires and edited as the source, and the writer is gone.
+     - A device-by-device comparison of each cell's netlist with the first cut's, and every bench.
+   * - S4
+     - The feedback switches of the difference network sat at the inverting input, so the two inputs settled at different speeds, which left 0.47% of residual at tt with no mismatch.
+     - minor
+     - The feedback switches sit at the output end of their strings, like every other branch's switch.
+     - Bench matching (residual_pct) at every corner. At tt with no mismatch it fell from 0.49% to 0.13%.
+   * - S5
+     - The ENC row is stated on the extracted core, and wiring at the inputs adds series noise to a figure that was 7% under its limit.
+     - serious
+     - The inputs run on low metal with supply tracks beside them. The extraction adds 0.48 pF to each input, a third of it the fringe between the input segments' gates and drains.
+     - Bench noise (enc_g0_e) on the extracted core at every corner.
+   * - S6
+     - Four unit capacitors carry more edge capacitance than one square, and a schematic with one capacitor does not match a layout of four units.
+     - minor
+     - The schematic takes the layout's units as repeated instances, and the units are sized to centre the gain on the extracted core.
+     - LVS of the core, and benches gain and function at every corner.
+   * - S7
+     - The stability probe found its loops by instance name, so the split capacitors, the moved switches and the extracted core's renumbered devices would each void all three margins or move a wrong part.
+     - serious
+     - The probe chooses each loop's feedback side by net, coupling capacitors included.
+     - Bench stability on the extracted core, and the probe's tests on the built netlists and on the extracted core.
+   * - S8
+     - The core's row drew its mismatch samples at tt only.
+     - minor
+     - The locked row lists tt, ss_cold and ff_hot.
+     - Row chain_match at every corner.
+   * - S9
+     - Nothing built the layout before sign-off, so a clean clone would have no GDS and every channel row would fail.
+     - minor
+     - The layout is part of the build that make, make event, make signoff and CI call, and the recorded benches take the layout too.
+     - CI on a clean clone, and make event in it.

@@ -12,17 +12,24 @@ from .spiceout import read_table
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-# figure, cell, net at the amplifier's output, instances on its feedback side
+# loop, cell, net at the amplifier's output, feedback nets that join it
+# The reference buffer is a follower, so its inverting input is vrb itself, and
+# the input device's channel is what joins vrb to the loop: the pair's tail.
 LOOPS = [
-    ("csa_c", "csa_pair", "vo_c", ["XCf_c", "XMf_c", "XMr_c", "XMcl_c"]),
-    ("csa_nc", "csa_pair", "vo_nc", ["XCf_nc", "XMf_nc", "XMr_nc", "XMcl_nc"]),
-    ("diff_main", "diffamp", "out", ["XRfb_a1", "XRfb_b1", "XRfb_c1"]),
-    ("reference", "diffamp", "vrb", ["XMbuffer_fb"]),
-    ("shaper_stage1", "shaper", "o1", ["XRf1", "XCf1"]),
-    ("shaper_stage2", "shaper", "out", ["XR2", "XC2"]),
+    ("csa_c", "csa_pair", "vo_c", ["in_c", "irst_c"]),
+    ("csa_nc", "csa_pair", "vo_nc", ["in_nc", "irst_nc"]),
+    ("diff_main", "diffamp", "out", ["inn", "fb_*"]),
+    ("reference", "diffamp", "vrb", ["buffer_tail"]),
+    ("shaper_stage1", "shaper", "o1", ["sum1"]),
+    ("shaper_stage2", "shaper", "out", ["sum2", "mid"]),
 ]
 FIGURES = {"csa_pm_deg": ("csa_c", "csa_nc"), "diff_pm_deg": ("diff_main", "reference"),
            "shaper_pm_deg": ("shaper_stage1", "shaper_stage2")}
+
+# relative gain settings, as the fixture's g_a g_b g_c
+SETTINGS = {"g1": (1, 1, 1), "g0": (0, 0, 0)}
+PINS = ("ga", "gb", "gc")
+INSTANCES = {"csa_pair": "xcsa", "diffamp": "xdiff", "shaper": "xshaper"}
 SWEEP = "dec 20 1 1g"
 ERROR = re.compile(r"(?m)^\s*(error|fatal)\b", re.I)
 
@@ -31,72 +38,101 @@ class StabilityError(RuntimeError):
     pass
 
 
-INSTANCES = {"csa_pair": "xcsa", "diffamp": "xdiff", "shaper": "xshaper"}
-
-
-def write_deck(folder, name, cell, net, instances, netlist, header):
-    probed = folder / f"{name}.cells.spice"
-    probed.write_text(tian.insert(netlist, cell, net, instances))
+def write_deck(folder, run, cell, net, feedback, setting, netlist, header):
+    probed = tian.insert(netlist, cell, net, feedback)
+    cells = folder / f"{run}.cells.spice"
+    cells.write_text(probed.text)
     inside = f"xchannel.{INSTANCES[cell]}"
     vectors = [f"v({inside}.tian_amplifier)", f"v({inside}.tian_feedback)", f"i(v.{inside}.vtian)"]
-    deck = folder / f"{name}.sp"
+    levels = " ".join(f"{name}={level}" for name, level in zip(("g_a", "g_b", "g_c"), SETTINGS[setting]))
+    deck = folder / f"{run}.sp"
     deck.write_text("\n".join([
-        f"EMPRA loop gain, {name}",
+        f"EMPRA loop gain, {run}",
         f".include {header}",
-        f".include {probed}",
+        f".include {cells}",
         f".include {FIXTURE}",
+        # ngspice keeps the last definition of a parameter, so this line overrides the fixture's G
+        f".param {levels}",
         ".param tian_volts=1 tian_amps=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "op",
+        f"print {' '.join(f'v({pin})' for pin in PINS)}",
         f"ac {SWEEP}",
-        f"wrdata {name}.voltage.txt {vectors[0]} {vectors[1]}",
+        f"wrdata {run}.voltage.txt {vectors[0]} {vectors[1]}",
         "alterparam tian_volts=0",
         "alterparam tian_amps=1",
         "reset",
         f"ac {SWEEP}",
-        f"wrdata {name}.current.txt {vectors[2]}",
+        f"wrdata {run}.current.txt {vectors[2]}",
         ".endc",
         ".end",
     ]) + "\n")
-    return deck, vectors
+    return deck, vectors, probed.moved
 
 
-def margin(folder, name, cell, net, instances, netlist, header):
-    deck, (amplifier, feedback, through) = write_deck(folder, name, cell, net, instances, netlist, header)
-    print(f"running the {name} loop, broken at {cell}/{net}")
-    log = folder / f"{name}.log"
+def check_pins(text, setting, vdd):
+    """Refuse a run whose G pins are not at the setting's levels, read from the log's operating point."""
+    for pin, level in zip(PINS, SETTINGS[setting]):
+        found = re.search(rf"(?m)^\s*v\({pin}\)\s*=\s*(\S+)", text)
+        if not found:
+            raise StabilityError(f"the log shows no operating point of {pin}")
+        try:
+            volts = float(found[1])
+        except ValueError:
+            raise StabilityError(f"the log's level of {pin} is not a number: {found[1]}") from None
+        if abs(volts - level * vdd) > 0.1 * vdd:
+            raise StabilityError(f"{pin} sits at {volts:.3g} V where the setting {setting} needs {level * vdd:.3g} V")
+
+
+def margin(folder, loop, setting, netlist, header, vdd):
+    name, cell, net, feedback = loop
+    run = f"{name}_{setting}"
+    deck, (amplifier, feedback_side, through), moved = write_deck(folder, run, cell, net, feedback, setting, netlist, header)
+    print(f"running the {name} loop at {setting}, broken at {cell}/{net}, feedback side {' '.join(moved)}", flush=True)
+
+    # simulate both probe runs
+    log = folder / f"{run}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text(errors="replace")
     if done.returncode or ERROR.search(text):
         found = ERROR.search(text)
         line = text[found.start():].splitlines()[0] if found else f"exit code {done.returncode}"
-        raise StabilityError(f"ngspice failed on the {name} loop: {line.strip()}; see {log}")
-    voltage = read_table(folder / f"{name}.voltage.txt", ["frequency", amplifier, feedback], min_rows=20)
-    current = read_table(folder / f"{name}.current.txt", ["frequency", through], min_rows=20)
-    loop = tian.loop_gain((voltage[amplifier], voltage[feedback]), current[through])
-    crossover, phase_margin = measure.phase_margin(voltage["frequency"], loop)
-    print(f"{name}_crossover_mhz = {crossover / 1e6:.4g}")
-    print(f"{name}_pm_deg = {phase_margin:.4g}")
+        raise StabilityError(f"ngspice failed on the {run} loop: {line.strip()}; see {log}")
+    check_pins(text, setting, vdd)
+
+    # combine them into the return ratio
+    voltage = read_table(folder / f"{run}.voltage.txt", ["frequency", amplifier, feedback_side], min_rows=20)
+    current = read_table(folder / f"{run}.current.txt", ["frequency", through], min_rows=20)
+    loop_gain = tian.loop_gain((voltage[amplifier], voltage[feedback_side]), current[through])
+    crossover, phase_margin = measure.phase_margin(voltage["frequency"], loop_gain)
+    print(f"{run}_crossover_mhz = {crossover / 1e6:.4g}")
+    print(f"{run}_pm_deg = {phase_margin:.4g}", flush=True)
     return phase_margin
 
 
 def worst(margins):
-    """Each row's figure: the smallest margin among its loops."""
-    return {figure: min(margins[name] for name in names) for figure, names in FIGURES.items()}
+    """Each row's figure: the smallest margin among its loops at every G setting."""
+    return {figure: min(margins[name, setting] for name in names for setting in SETTINGS) for figure, names in FIGURES.items()}
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
         header = Path(os.environ["SIGNOFF_HEADER"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
+    except ValueError:
+        print(f"error: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}", file=sys.stderr)
+        return 1
     try:
-        margins = {name: margin(folder, name, cell, net, instances, netlist, header) for name, cell, net, instances in LOOPS}
+        netlist = tian.expand(netlist.read_text(), netlist.parent)
+        margins = {(loop[0], setting): margin(folder, loop, setting, netlist, header, vdd) for setting in SETTINGS for loop in LOOPS}
     except (StabilityError, tian.ProbeError, measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

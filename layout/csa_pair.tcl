@@ -1,13 +1,8 @@
 # EMPRA charge-amplifier pair
 
-# Each device terminal is brought out on a metal 2 stub to a metal 3 track in the
-# channel below its row (or above, for the input gates), and tracks meet in metal 2
-# trunks in the corridor between the centre arrays and each chain.
-
-set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set output build/layout
 file mkdir $output
 load csa_pair -force
-tech unlock *
 snap internal
 box 0 0 0 0
 
@@ -41,7 +36,10 @@ proc via3 {x y} {
     rect m4 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
 }
 
-# stubs wait for their channel's tracks: channel net x y
+# Each device terminal is brought out on a metal 2 stub to a metal 3 track in the
+# channel below its row (or above, for the input gates), and tracks meet in metal 2
+# trunks in the corridor between the centre arrays and each chain. The stubs wait
+# here until the tracks are drawn.
 set stubs {}
 proc stub {channel net x y} {
     global stubs
@@ -190,7 +188,7 @@ foreach {row order gate_channel channel} {mia {d c nc nc c d} x y1 mib {d nc c c
 
 # Capacitor array
 
-# Sixteen units of Cf and Ct in a 4 x 4 array inside a ring of shorted dummies.
+# Sixteen units of Cf and Ct in a 4 x 4 array inside a ring of dummies whose plates are tied to vss.
 # Each group's four units have their centroid at the array's centre.
 set groups {
     {cf_c cf_nc cf_nc cf_c}

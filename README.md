@@ -12,45 +12,48 @@ tp --+-- 500 fF (ten_c), 500 fF (ten_nc)          bias <-- ibias (10 uA) feeds e
 
 ## Results
 
-The figures below come from the sign-off run of the first cut (`make signoff`, schematic netlists, no layout) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Rows with mismatch use 20 fixed-seed samples at each corner and are judged at the mean plus and minus 3 sigma. The worst corner is given.
+The figures below come from the sign-off run of this release (`make signoff`), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). In that run the charge-amplifier pair is simulated from its extracted layout and the other four cells from their schematics, so every figure but the last two rows stands on the extracted core. Rows with mismatch use 20 fixed-seed samples at each corner and are judged at the mean plus and minus 3 sigma. The worst corner is given.
 
-| Figure | Specification | Worst | Where |
-|---|---|---|---|
-| Shaped peak of a CPG event, 27 fC collected, G = 1 | 172.8 to 259.2 mV | 186.8 mV (209.5 mV at tt) | ss_cold |
-| Gain at G = 0 | 6.4 to 9.6 mV/fC | 7.05 mV/fC (7.91 at tt) | ss_cold |
-| Residual of 27 fC on both grids at G = 1 | within 2% | 0.95% | ff_hot, 3 sigma |
-| G at 0.62, error | within 3% | -0.86% | ff_hot, 3 sigma |
-| G at 0.51, error | within 3% | -0.74% | ff_hot, 3 sigma |
-| ENC at G = 0, from .noise | 1000 e- or less | 926 e- (858 at tt) | ff_hot |
-| Integral nonlinearity to 100 fC | 0.5% FS or less | 0.084% FS | ff_hot |
-| Trigger margin, fires on 8 fC | 0 mV or more | 16.4 mV | ss_cold, 3 sigma |
-| Trigger margin, quiet on 2 fC | 0 mV or more | 14.3 mV | ff_hot, 3 sigma |
-| Power at tt | 3.5 mW or less | 2.33 mW | tt |
-| Reset decay time constant | 50 us or more | 91 us | ff_hot |
-| Phase margin, CSA / difference amplifier / shaper | 45 degrees or more | 73.9 / 57.8 / 75.8 degrees | tt, tt, ff_hot |
-| Peaking time (stretch row) | 1.6 to 2.4 us | 2.59 us, missed | ss_cold |
-| ENC at G = 1 (stretch row) | 1400 e- or less | 1454 e-, missed | ff_hot |
+| Figure | Specification | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Shaped peak of a CPG event, 27 fC collected, G = 1 | 172.8 to 259.2 mV | 185.0 mV (208.4 mV at tt) | ss_cold | extracted core |
+| Gain at G = 0 | 6.4 to 9.6 mV/fC | 6.98 mV/fC (7.87 at tt, 8.89 at ff_hot) | ss_cold | extracted core |
+| Residual of 27 fC on both grids at G = 1 | within 2% | 0.53% | ff_hot, 3 sigma | extracted core |
+| G at 0.62, error | within 3% | -0.62% | ss_cold, 3 sigma | extracted core |
+| G at 0.51, error | within 3% | 0.57% | tt, 3 sigma | extracted core |
+| ENC at G = 0, from .noise | 1000 e- or less | 946 e- (876 at tt) | ff_hot | extracted core |
+| Integral nonlinearity to 100 fC | 0.5% FS or less | 0.069% FS | ff_hot | extracted core |
+| Trigger margin, fires on 8 fC | 0 mV or more | 15.7 mV | ss_cold, 3 sigma | extracted core |
+| Trigger margin, quiet on 2 fC | 0 mV or more | 12.8 mV | ff_hot, 3 sigma | extracted core |
+| Power at tt | 3.5 mW or less | 2.33 mW | tt | extracted core |
+| Reset decay time constant | 50 us or more | 94 us | ff_hot | extracted core |
+| Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.9 / 61.4 / 75.8 degrees | tt, ff_hot, ff_hot | extracted core |
+| Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.32% | ff_hot, 3 sigma | extracted core, bias and load schematic |
+| Peaking time (stretch row) | 1.6 to 2.4 us | 2.60 us, missed | ss_cold | extracted core |
+| ENC at G = 1 (stretch row) | 1400 e- or less | 1480 e-, missed | ff_hot | extracted core |
 
-The model against the transistors (within 3%) has no figure yet, because the model is not built. [doc/datasheet.md](doc/datasheet.md) gives the pins and every corner, and signoff/pending lists what is still open.
+The drawn core passes DRC and LVS, and the planted layout fault (a capacitor unit mapped to the wrong chain) is caught by LVS. The model against the transistors (within 3%) has no figure yet, because the model is not built. [doc/datasheet.md](doc/datasheet.md) gives the pins, every corner and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists what is still open.
+
+![Layout of the charge-amplifier pair](doc/layout.png)
 
 ## Getting started
 
-You need the sign-off tool `signoff`, xschem, ngspice, the SKY130 PDK under `$PDK_ROOT` (sky130A), GNU make and Python 3. The make targets install the Python packages in requirements.txt. Two commands do everything on a fresh machine:
+You need the sign-off tool `signoff`, xschem, ngspice, Magic, the SKY130 PDK under `$PDK_ROOT` (sky130A), GNU make and Python 3. The make targets install the Python packages in requirements.txt. Two commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make event` | Builds the netlists and runs one CPG event at tt (G = 1, 10 fC induced on both grids, 27 fC collected), then plots the shaped pulse and the trigger into build/event.png. `CORNER=ss_cold` or `CORNER=ff_hot` picks another corner. |
-| `make test` | Runs the tests of the Python measurements (pytest). CI calls this command. |
+| `make event` | Builds the netlists and the drawn core's layout, and runs one CPG event at tt (G = 1, 10 fC induced on both grids, 27 fC collected), then plots the shaped pulse and the trigger into build/event.png. `CORNER=ss_cold` or `CORNER=ff_hot` picks another corner. |
+| `make test` | Builds the netlists and the extracted core, and runs the tests of the Python measurements and the stability probe (pytest). CI calls this command. |
 
 ![CPG event at tt](doc/event.png)
 
-Other targets: `make signoff` runs the whole sign-off, `make powerup` and `make overload` run the recovery benches recorded in [doc/recovery.md](doc/recovery.md), `make plots` redraws the datasheet's plots from the last sign-off run, and `make schematics` rewrites the schematics from their scripts in cells/draw.
+Other targets: `make layout` draws the core into build/layout with Magic, `make signoff` runs the whole sign-off, `make crossings` runs the short benches at the crossings recorded in [doc/crossings.md](doc/crossings.md), `make powerup` and `make overload` run the recovery benches recorded in [doc/recovery.md](doc/recovery.md), and `make plots` redraws the datasheet's plots and the layout picture from the last sign-off run (the picture needs the klayout module, through `PYTHON_EXE`).
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut ends SIGNOFF OPEN: every binding row on transistors is met, and what is not built yet (the model and its agreement row, the drawn core, the planted faults, the crossing runs) or missed (the two stretch rows) stands in signoff/pending, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN on both: every binding row is met, and what is not built yet (the model and its agreement row, the gain split, the two circuit faults) or not signed off (the core's chain-match row, which signoff counts as met on the schematic because its bench keeps the bias cell as a schematic) or missed (the two stretch rows) stands in signoff/pending, which CI prints.
 
-CI runs `bash .ci/run`: it installs what it uses, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
 | Measurement | CPU time |
 |---|---|
@@ -63,12 +66,13 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists, runs `mak
 
 | Folder | Contents |
 |---|---|
-| cells | The five leaf cells as xschem schematics (csa_pair, diffamp, shaper, trigger, bias), written by the scripts in cells/draw |
+| cells | The five leaf cells as xschem schematics (csa_pair, diffamp, shaper, trigger, bias) |
+| layout | csa_pair.tcl, the Magic script that draws the core, and plot.py, which draws its picture |
 | channel | empra.spice, the channel above the leaf cells, with estimated wire loads |
-| benches | The sensor model, the bench fixture and one ngspice deck for each bench |
-| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain) and the stability bench |
+| benches | The sensor model, the bench fixture, one ngspice deck for each bench, and the configurations of the crossing and recovery runs |
+| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain), the stability bench and the crossing runs |
 | tests | Known-answer tests of the measurements, and their test inputs in tests/cases |
-| signoff | The sign-off configuration, the locked limits and the pending list |
-| doc | The datasheet, the design review, recovery results, and a note for each design failure in doc/failures |
+| signoff | The sign-off configurations of the channel and the core, the locked limits and the pending list |
+| doc | The datasheet, the design review, crossing and recovery results, and a note for each design failure in doc/failures |
 
-The benches follow one pattern. Each event runs in its own short transient from the operating point, charge enters the grids as a 100 ns current (or through a test capacitor, for G), and the deck writes its traces for a Python script in empra/post.py that prints the figures. The stability bench breaks each loop with a Tian probe that a script inserts into the very netlist that the tool supplies, because every loop closes inside a leaf cell.
+The benches follow one pattern. Each event runs in its own short transient from the operating point, charge enters the grids as a 100 ns current (or through a test capacitor, for G), and the deck writes its traces for a Python script in empra/post.py that prints the figures. The stability bench breaks each loop with a Tian probe that a script inserts into the very netlist that the tool supplies, because every loop closes inside a leaf cell. It chooses each loop's feedback side by net, so the same probe serves the schematic and the extracted core.
