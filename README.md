@@ -57,10 +57,10 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the la
 
 | Measurement | CPU time |
 |---|---|
-| One matching sample at ss_cold (six events, ngspice alone) | 6.5 s |
-| Longest bench at tt (stability, with the tool's overhead) | 9.2 s |
-| Whole sign-off run | 14 min of CPU, 1.9 min on 8 cores |
-| CI from a clean clone (`bash .ci/run`, empty HOME, Python packages already installed) | 108 s on 8 cores, 12.4 min of CPU |
+| One matching run at ss_cold without mismatch (six events, `signoff sim` with the extracted core) | 31 s |
+| Longest bench at tt (stability, twelve loop runs, `signoff sim`) | 62 s |
+| Whole sign-off run of signoff/empra.toml | 6.7 min on 8 cores |
+| CI from a clean clone (`bash .ci/run`, empty HOME, layout, extraction, DRC, LVS and the layout fault included) | 471 s on 8 cores, 51 min of CPU |
 
 ## Design
 
