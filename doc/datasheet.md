@@ -66,7 +66,7 @@ Without mismatch, at tt, the residual is 0.08% on the extracted core (`signoff s
 
 csa_pair is drawn by layout/csa_pair.tcl and covers 0.113 mm². Its sixteen 7.5 um MIM units (four each of Cf_c, Cf_nc, Ct_c and Ct_nc) form one 4 x 4 array, in which each group's centroid lies at the array's centre, inside a ring of dummy units whose plates are shorted and tied to vss. Under it, each input device is four segments of 600/1.5 um in a 2 x 4 block (ABBA over BAAB), with a dummy device at each end of both rows. The rest of chain c is placed to the left, and chain nc is its mirror image to the right, stubs and tracks included. The core passes the kit's DRC with no error and matches its schematic in LVS.
 
-The extraction adds 0.48 pF to each input: 0.22 pF to vss, 0.17 pF to the fold node (the fringe between the input segments' gates and drains), 29 fF to vo and 23 fF to the test node. Of the last two, about 23 fF each is a fringe between the MIM plates that Magic extracts on top of the perimeter term of the kit's MIM model, so the units are sized to put the gain at 7.9 mV/fC on the extracted core. The inputs couple to each other by 17 fF.
+The extraction adds 0.48 pF to each input (480 fF at in_c and 483 fF at in_nc): 0.22 pF to vss, 0.17 pF to the fold node (the fringe between the input segments' gates and drains), 29 fF to vo and 23 fF to the test node. Of the last two, about 23 fF each is a fringe between the MIM plates that Magic extracts on top of the perimeter term of the kit's MIM model, so the units are sized to put the gain at 7.9 mV/fC on the extracted core. The inputs couple to each other by 17 fF.
 
 | Figure | Schematic | Extracted core | Corner |
 |---|---|---|---|
