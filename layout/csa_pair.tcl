@@ -115,8 +115,7 @@ proc slot {l nf} {
     return [expr {$nf * ($l + 0.29) + 2 * (0.835 + 1.4 + 0.5)}]
 }
 
-# MIM capacitor by its lower-left plate corner: returns the top plate's x range
-# and y centre
+# MIM capacitor by its lower-left plate corner
 proc mim {name x y a} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $a l $a
