@@ -13,7 +13,7 @@ CONFIG := signoff/empra.toml
 RECORDS := benches/records.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings
+.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split
 
 all: netlists layout
 
@@ -56,6 +56,11 @@ event: deps netlists layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/event
 	$(PYTHON) -m empra.plot event build/event/spec/function/$(CORNER) build/event.png
 
+# the model against the transistors at one corner, plotted
+model: deps netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+	$(PYTHON) -m empra.plot model build/model/spec/model/$(CORNER) doc/model.png
+
 signoff: deps netlists layout
 	signoff run $(CONFIG)
 
@@ -66,9 +71,27 @@ powerup: deps netlists layout
 overload: deps netlists layout
 	signoff sim $(RECORDS) overload --corner $(CORNER) --samples 0 --out build/overload
 
-# shortest benches at the crossings of the ranges, outside CI
+# ENC at G = 0 split by noise source
+noise-split: deps netlists layout
+	signoff sim $(RECORDS) noise_split --corner $(CORNER) --samples 0 --out build/noise-split
+
+# gain at ff_hot without the MIM plate-to-plate fringe, outside CI
+FRINGE := build/fringe/csa_pair.spice
+
+$(FRINGE): $(EXTRACTED) empra/fringe.py
+	$(PYTHON) -m empra.fringe $(EXTRACTED) $@
+
+fringe: deps netlists $(FRINGE)
+	signoff sim benches/fringe.toml gain --corner ff_hot --samples 0 --out build/fringe-run
+
+# rows at the crossings of the ranges, judged by signoff outside CI, and its
+# table copied into doc/crossings.md; the target ends with signoff's own status
+CROSSINGS := signoff run benches/crossings.toml --only spec --out build/crossings
+
 crossings: deps netlists layout
-	$(PYTHON) -m empra.crossings
+	{ /usr/bin/time -f '%e %U %S' -o build/crossings.time $(CROSSINGS); echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log
+	$(PYTHON) -m empra.crossings doc/crossings.md --command '$(CROSSINGS)'
+	@exit $$(cat build/crossings.status)
 
 # datasheet plots, written from the sign-off run's typical corner
 plots: deps layout

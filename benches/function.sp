@@ -12,9 +12,9 @@ iq_nc_cpg grid_nc 0 pwl(0 0 {t_event} 0 {t_event+5n} 20n {t_event+500n} 20n {t_e
 set wr_singlescale
 set wr_vecnames
 
-* set the threshold 35 mV above the measured baseline
-tran 10n 3u
-meas tran baseline avg v(shape) from=1u to=3u
+* set the threshold 35 mV above the baseline, measured ahead of the event
+tran 10n 1u
+meas tran baseline avg v(shape) from=0.2u to=0.9u
 let threshold = baseline + 0.035
 alterparam vth_start = $&threshold
 alterparam vth_stop = $&threshold

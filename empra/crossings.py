@@ -1,166 +1,178 @@
-# Crossing runs of the shortest benches
+# Crossing table for the document
 
 import argparse
+import csv
+import datetime
 import re
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "benches/crossings.toml"
-LIMITS = "signoff/empra.limits.toml"
-OUT = "build/crossings"
-JOBS = 2
+BEGIN = "<!-- begin: written by python3 -m empra.crossings from the run's spec/table.md and spec/values.csv; do not edit by hand -->"
+END = "<!-- end: written by python3 -m empra.crossings -->"
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
-def command(config, bench, corner, out):
-    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", f"{out}/{corner}/{bench}"]
+class RunError(ValueError):
+    pass
 
 
-def figures(text, bench, corner):
-    """{name: value} from the summary line that signoff sim prints, with None for a figure that failed."""
-    found = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", text)
-    if not found:
-        return None
-    values = {}
-    for pair in found[1].split(", "):
-        name, equals, value = pair.partition("=")
-        if not equals or not re.fullmatch(r"\w+", name.strip()):
-            return None
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            values[name.strip()] = None
-    return values or None
-
-
-def limits(path):
-    """{bench.figure: (low, high, stretch)} from the specification's rows."""
-    rows = {}
-    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-        low, high, stretch = rows.get(row["figure"], (None, None, True))
-        if row.get("min") is not None:
-            low = row["min"] if low is None else max(low, row["min"])
-        if row.get("max") is not None:
-            high = row["max"] if high is None else min(high, row["max"])
-        rows[row["figure"]] = (low, high, stretch and row.get("stretch", False))
+def read_table(path):
+    """Rows of signoff's spec/table.md, as dictionaries under its own column names."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file, so the run wrote no table")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or _cells(lines[0]) != COLUMNS:
+        raise RunError(f"{path}: not signoff's table (the header should be {' | '.join(COLUMNS)})")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = _cells(line)
+        if len(cells) != len(COLUMNS):
+            raise RunError(f"{path}, line {number}: {len(cells)} cells where the header has {len(COLUMNS)}")
+        rows.append(dict(zip(COLUMNS, cells)))
     return rows
 
 
-def judge(value, limit):
-    """'' where the value meets its limit or has none, else how it misses."""
-    if limit is None:
-        return ""
-    low, high, stretch = limit
-    if (low is not None and value < low) or (high is not None and value > high):
-        return "missed, stretch" if stretch else "MISSED"
-    return ""
+def _cells(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
-def bound(limit):
-    low, high, stretch = limit
-    text = f"{low:g} to {high:g}" if low is not None and high is not None else (f"{low:g} or more" if low is not None else f"{high:g} or less")
-    return text + " (stretch)" * stretch
+def read_values(path):
+    """{row: [(where, value, unit)]} from signoff's spec/values.csv, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file, so the run wrote no values")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise RunError(f"{path}: not signoff's values (the header should be row,where,value,unit,netlist)")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5:
+            raise RunError(f"{path}, line {number}: {len(line)} fields where the header has 5")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise RunError(f"{path}, line {number}: the value {line[2]!r} is not a number") from None
+        values.setdefault(line[0], []).append((line[1], value, line[3]))
+    return values
 
 
-def run(config, bench, corner, out):
-    line = command(config, bench, corner, out)
-    print(f"starting {bench} at {corner}", flush=True)
-    log = ROOT / out / corner / f"{bench}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
+def match(rows, values):
+    """Pair each table row that has a figure with its values, which signoff writes in the same order."""
+    names = iter(values)
+    paired = []
+    for row in rows:
+        if not row["Worst"]:
+            paired.append((row, []))
+            continue
+        name = next(names, None)
+        found = values.get(name, [])
+        numbers = [value for _, value, _ in found]
+        if not numbers or f"{min(numbers):.5g}" != row["Least"] or f"{max(numbers):.5g}" != row["Greatest"]:
+            raise RunError(f"the table's row {row['Row']!r} (from {row['Least']} to {row['Greatest']}) has no matching values in values.csv")
+        paired.append((row, found))
+    if left := list(names):
+        raise RunError(f"values.csv holds rows that the table does not: {', '.join(left)}")
+    return paired
+
+
+def corners(paired):
+    """The run's places in the order of first appearance."""
+    return list(dict.fromkeys(where for _, found in paired for where, _, _ in found))
+
+
+def markdown(paired):
+    """The document's table: each row's limit, value at each place and status, as signoff gave them."""
+    places = corners(paired)
+    lines = ["| Row | Specification | " + " | ".join(places) + " | Status |", "|---|---|" + "---|" * len(places) + "---|"]
+    for row, found in paired:
+        cells = []
+        for place in places:
+            numbers = [f"{value:.4g}" for where, value, _ in found if where == place]
+            cells.append(" / ".join(numbers))
+        unit = f" ({row['Unit']})" if row["Unit"] else ""
+        name = (row["Row"] + unit).replace("|", r"\|")
+        lines.append(f"| {name} | {row['Limit']} | " + " | ".join(cells) + f" | {row['Status']} |")
+    return lines
+
+
+def verdict(log):
+    """The verdict line that ends signoff's output."""
+    path = Path(log)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file, so the run's output was not kept")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or not re.fullmatch(r"SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b.*", lines[-1]):
+        raise RunError(f"{path}: the last line is no verdict, so the run did not finish")
+    return lines[-1]
+
+
+def cost(path):
+    """Wall and CPU minutes from /usr/bin/time -f '%e %U %S'."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file, so the run's time was not kept")
+    words = path.read_text().split()[-3:]
     try:
-        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        print(f"FAILED {bench} at {corner}: {error}", flush=True)
-        return {"command": " ".join(line), "values": {}, "error": str(error), "netlist": None}
-    text = done.stdout + done.stderr
-    log.write_text(" ".join(line) + "\n" + text)
-    values = figures(done.stdout, bench, corner)
-    netlist = re.search(r"Not a sign-off\. (.*?); runs in", text)
-    result = {"command": " ".join(line), "values": values or {}, "error": None, "netlist": netlist and netlist[1]}
-    if done.returncode or values is None:
-        reason = next((said for said in text.splitlines() if said.startswith(f"{bench} {corner}:")), "")
-        result["error"] = reason.partition(": ")[2] or f"signoff sim exited with {done.returncode}"
-        print(f"FAILED {bench} at {corner}: {result['error']}", flush=True)
-        return result
-    failed = [name for name, value in values.items() if value is None]
-    print(f"finished {bench} at {corner}" + (f", with no value for {', '.join(failed)}" if failed else ""), flush=True)
-    return result
+        wall, user, system = map(float, words)
+    except ValueError:
+        raise RunError(f"{path}: expected wall, user and system seconds, found {' '.join(words)!r}") from None
+    return wall / 60, (user + system) / 60
 
 
-def table(results, benches, corners, rows):
-    """The markdown table of every figure at every crossing, and a count of failures and misses."""
-    lines = ["| Figure | Specification | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    failures = misses = 0
-    for bench in benches:
-        names = list(dict.fromkeys(name for corner in corners for name in results[bench, corner]["values"]))
-        for name in names or ["(no figure)"]:
-            figure = f"{bench}.{name}"
-            limit = rows.get(figure)
-            cells = []
-            for corner in corners:
-                result = results[bench, corner]
-                value = result["values"].get(name)
-                if result["error"] or value is None:
-                    failures += 1
-                    cells.append("**FAILED**")
-                    continue
-                verdict = judge(value, limit)
-                misses += verdict == "MISSED"
-                cells.append(f"**{value:.4g} ({verdict})**" if verdict else f"{value:.4g}")
-            lines.append(f"| {figure} | {bound(limit) if limit else ''} | " + " | ".join(cells) + " |")
-    return lines, failures, misses
+def tree():
+    """The commit, and whether the working tree differs from it."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        changed = bool(git("status", "--porcelain", "--untracked-files=no"))
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"git cannot name the commit: {error}") from None
+    return f"the working tree on commit {commit}, with uncommitted changes" if changed else f"commit {commit}"
 
 
-def netlists(results, setup):
-    """Which cells the runs simulated as schematics and which as extracted layouts, from what signoff sim said."""
-    said = {result["netlist"] for result in results.values() if result["netlist"]}
-    if not said:
-        return "The netlists are unknown, since no run finished."
-    if not all(text.startswith("Schematic of ") for text in said):
-        return " ".join(f"{text}." for text in sorted(said))
-    cells = setup.get("library", {}).get("cells", []) + [cell["name"] for cell in setup.get("cell", [])]
-    schematic = {cell.strip() for text in said for cell in text.removeprefix("Schematic of ").split(",")}
-    extracted = [cell for cell in dict.fromkeys(cells) if cell not in schematic]
-    return " ".join(f"{text}." for text in sorted(said)) + (f" Extracted layout of {', '.join(extracted)}." if extracted else "")
+def section(run, log, timing, command, source):
+    paired = match(read_table(run / "spec" / "table.md"), read_values(run / "spec" / "values.csv"))
+    wall, cpu = cost(timing)
+    date = datetime.datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc)
+    lines = [BEGIN, "", f"Run: `{command}` on {source}, {date:%Y-%m-%d}, {wall:.0f} min wall and {cpu:.0f} min of CPU. "
+             f"The run ended `{verdict(log)}`.", ""]
+    return lines + markdown(paired) + ["", END]
+
+
+def rewrite(document, lines):
+    """Replace the written section of the document, between its markers."""
+    text = Path(document).read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise RunError(f"{document}: the document needs one pair of the section's markers")
+    head, rest = text.split(BEGIN)
+    tail = rest.split(END)[1]
+    Path(document).write_text(head + "\n".join(lines) + tail)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run each bench of the crossings configuration at each of its corners.")
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--limits", default=LIMITS)
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser = argparse.ArgumentParser(description="Copy signoff's table of the crossing run into the document.")
+    parser.add_argument("document")
+    parser.add_argument("--run", default="build/crossings", help="the run's out folder")
+    parser.add_argument("--log", default="build/crossings.log", help="signoff's output")
+    parser.add_argument("--time", default="build/crossings.time", help="/usr/bin/time's output")
+    parser.add_argument("--command", required=True, help="the command that made the run")
     arguments = parser.parse_args(argv)
-
-    # read the crossings and the rows
-    setup = tomllib.loads((ROOT / arguments.config).read_text())
-    corners = [corner["name"] for corner in setup.get("corner", [])]
-    benches = [bench["name"] for bench in setup.get("bench", [])]
-    if not corners or not benches:
-        print(f"error: {arguments.config} lists no corner or no bench", file=sys.stderr)
+    print(f"reading the crossing run in {arguments.run}")
+    try:
+        lines = section(Path(arguments.run), arguments.log, arguments.time, arguments.command, tree())
+        rewrite(arguments.document, lines)
+    except (RunError, OSError) as error:
+        print(f"error: crossings: {error}", file=sys.stderr)
         return 1
-    rows = limits(ROOT / arguments.limits)
-
-    # run every pair, two at a time
-    pairs = [(bench, corner) for corner in corners for bench in benches]
-    print(f"running {len(benches)} benches at {len(corners)} crossings, {arguments.jobs} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pair: pool.submit(run, arguments.config, *pair, arguments.out) for pair in pairs}
-    results = {pair: future.result() for pair, future in futures.items()}
-
-    # write the table and the commands
-    lines, failures, misses = table(results, benches, corners, rows)
-    runs = ["", "| Crossing | Bench | Command | Outcome |", "|---|---|---|---|"]
-    runs += [f"| {corner} | {bench} | `{results[bench, corner]['command']}` | {results[bench, corner]['error'] or 'ran'} |"
-             for bench, corner in pairs]
-    caption = ["Crossing runs without mismatch samples. " + netlists(results, setup), ""]
-    output = ROOT / arguments.out / "table.md"
-    output.write_text("\n".join(caption + lines + runs) + "\n")
-    print(f"wrote {output}: {failures} failed entries, {misses} binding figures out of the specification's limits")
-    return 1 if failures else 0
+    print(f"wrote the crossing table into {arguments.document}")
+    return 0
 
 
 if __name__ == "__main__":

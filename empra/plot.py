@@ -62,7 +62,23 @@ def spectrum(folder, output):
     print(f"wrote {output}")
 
 
-PLOTS = {plot.__name__: plot for plot in (event, pulses, spectrum)}
+def model(folder, output):
+    """Shaped CPG pulse at 27 fC from the model and from the transistors."""
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for kind, style in (("transistors", {"color": "tab:blue"}), ("model", {"color": "tab:orange", "linestyle": "--"})):
+        table = read_table(Path(folder) / f"function_{kind}.txt", ["time", "v(shape)"], min_rows=20)
+        axes.plot(table["time"] * 1e6, table["v(shape)"], label=kind, **style)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("shape (V)")
+    axes.set_title("CPG event, 27 fC collected, G = 1: model and transistors")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+PLOTS = {plot.__name__: plot for plot in (event, pulses, spectrum, model)}
 
 
 def main(argv=None):

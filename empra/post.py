@@ -72,19 +72,97 @@ def function(folder):
     say("peak_mv", (top - level) * 1e3)
 
 
+CORE = ("v(xchannel.xcsa.vo_c)", "v(xchannel.xcsa.vo_nc)")
+DIFFERENCE = ("v(xchannel.diff)", "v(xchannel.xdiff.inp)", "v(xchannel.xdiff.inn)")
+# Share of diff fed back to inn. It is the same at every G, because each nc arm
+# goes to either in_nc or the reference.
+FEEDBACK = 0.5
+
+
+def steps(time, traces, when):
+    """Each trace's level at a time, less its baseline."""
+    return [float(np.interp(when, time, trace)) - measure.baseline(time, trace, *QUIET) for trace in traces]
+
+
+def split(collecting, other, nominal):
+    """Terms of the relative-gain error in %, from steps at one time in the two test-pulse runs.
+
+    Each run gives (vo_c, vo_nc, diff, e), with e = inp - inn and F = FEEDBACK. The difference
+    stage makes diff = a_c vo_c - a_nc vo_nc - e/F, so diff* = diff + e/F is what an amplifier
+    of infinite gain would give, and the two runs solve a_c and a_nc from it. With g = a_nc/a_c,
+    r = vo_nc/vo_c of each chain's own pulse, and x_c, x_nc the other chain's step over the
+    pulsed chain's,
+        G = -diff_nc/diff_c = g r (1 - x_nc/g) / (1 - g x_c) * (1 - e_nc/(F diff*_nc)) / (1 - e_c/(F diff*_c))
+    and to first order G/nominal - 1 is the sum of
+        cap    r - 1
+        res    g/nominal - 1
+        loop   e_c/(F diff_c) - e_nc/(F diff_nc)
+        xtalk  g x_c - x_nc/g
+
+    The chains are read at the core outputs. A follower's output carries the arms' load, so a
+    pulse on one chain moves the other follower through inn, and the nc follower's gain follows
+    the arms that G gives it. Both count with the difference stage, as the followers' output
+    resistance in series with the arms. The charge amplifiers' own loop gain stays in cap,
+    because one step fixes only the product of Cf and their gain. e holds the amplifier's
+    common-mode error too, since the collecting pulse moves both of its inputs.
+    """
+    (core_c, cross_c, diff_c, error_c), (cross_nc, core_nc, diff_nc, error_nc) = collecting, other
+    if min(core_c, core_nc, diff_c, -diff_nc) <= 0:
+        raise measure.MeasureError("the test pulses do not give positive core steps, a positive collecting and a negative non-collecting diff step")
+    ideal_c, ideal_nc = diff_c + error_c / FEEDBACK, diff_nc + error_nc / FEEDBACK
+    gain_c, gain_nc = np.linalg.solve([[core_c, -cross_c], [cross_nc, -core_nc]], [ideal_c, ideal_nc])
+    ratio = gain_nc / gain_c
+    if not (np.isfinite(ratio) and ratio > 0):
+        raise measure.MeasureError(f"the difference stage's gains {gain_c:.4g} and {gain_nc:.4g} do not have one sign")
+    terms = {
+        "cap": core_nc / core_c - 1,
+        "res": ratio / nominal - 1,
+        "loop": error_c / (FEEDBACK * diff_c) - error_nc / (FEEDBACK * diff_nc),
+        "xtalk": ratio * cross_c / core_c - cross_nc / core_nc / ratio,
+    }
+    terms["sum"] = sum(terms.values())
+    return {name: value * 100 for name, value in terms.items()}
+
+
+def settled(folder, name, twin, vectors=("v(shape)",)):
+    """A pulse run's traces, with the shaped output of its quiet twin subtracted."""
+    time, shape, *rest = shaped(folder, name, vectors)
+    quiet_time, quiet = shaped(folder, f"quiet_{twin}")
+    if quiet_time[-1] < time[-1] * (1 - 1e-6):
+        raise measure.MeasureError(f"the quiet run of {name} ends at {quiet_time[-1]:g} s, before the pulse run")
+    return time, shape - np.interp(time, quiet_time, quiet), *rest
+
+
 def matching(folder):
-    time, both = shaped(folder, "both")
-    single = excursion(*shaped(folder, "single"))
+    time, both = settled(folder, "both", "g1")
+    single = excursion(*settled(folder, "single", "g1"))
     if single <= 0:
         raise SystemExit("matching: the single-grid pulse is not positive")
     say("residual_pct", excursion(time, both, EVENT + RESIDUAL_WINDOW) / single * 100)
     for setting, nominal in NOMINAL_G.items():
-        collecting = excursion(*shaped(folder, f"{setting}_c"))
-        other = excursion(*shaped(folder, f"{setting}_nc"))
+        time_c, shape_c, *traces_c = settled(folder, f"{setting}_c", f"{setting}_c", ("v(shape)", *CORE, *DIFFERENCE))
+        time_nc, shape_nc, *traces_nc = settled(folder, f"{setting}_nc", f"{setting}_nc", ("v(shape)", *CORE, *DIFFERENCE))
+        collecting = excursion(time_c, shape_c)
+        other = excursion(time_nc, shape_nc)
+        names = [f"{setting}_{term}_pct" for term in ("cap", "res", "loop", "xtalk", "sum")]
         if collecting <= 0 or other >= 0:
-            fail(f"{setting}_error_pct", "the test pulses do not give a positive collecting and a negative non-collecting pulse")
+            for name in [f"{setting}_error_pct", *names]:
+                fail(name, "the test pulses do not give a positive collecting and a negative non-collecting pulse")
             continue
         say(f"{setting}_error_pct", (-other / collecting / nominal - 1) * 100)
+
+        # read both runs at the collecting pulse's shaped peak, so that the reset's droop enters both chains alike
+        try:
+            when, _ = measure.peak(time_c, shape_c, EVENT)
+            runs = [steps(run_time, (core_c, core_nc, diff, inp - inn), when)
+                    for run_time, (core_c, core_nc, diff, inp, inn) in ((time_c, traces_c), (time_nc, traces_nc))]
+            terms = split(*runs, nominal)
+        except measure.MeasureError as error:
+            for name in names:
+                fail(name, str(error))
+            continue
+        for term, value in terms.items():
+            say(f"{setting}_{term}_pct", value, 4)
 
 
 def noise(folder):

@@ -1,120 +1,117 @@
-# Crossing runner tests
+# Crossing table tests
 
-import subprocess
-from pathlib import Path
+import os
 
 import pytest
 
 from empra import crossings
 
-ROOT = Path(__file__).resolve().parent.parent
-
-CONFIG = """\
-name = "crossings"
-kind = "models"
-kit = "sky130"
-[[corner]]
-name = "slow_cold"
-process = "ss"
-vdd = 1.7
-temp = -20
-[[corner]]
-name = "fast_hot_low"
-process = "ff"
-vdd = 1.7
-temp = 70
-[[bench]]
-name = "gain"
-deck = "benches/gain.sp"
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at G = 0, 27 fC on the collecting grid | at least 6.4, at most 9.6 | 6.8901 | mV/fC | ff_passives_high | 6.8901 | 9.0123 | met on the schematic |
+| Relative gain 0.62, error from nominal, mean and 3 sigma | at least -3, at most 3 |  | % |  |  |  | not measured |
+| Peaking time | at least 1.6, at most 2.4 | 2.8012 | us | ff_passives_high | 1.5811 | 2.8012 | missed on the schematic (stretch) |
 """
 
-LIMITS = """\
-[[spec]]
-name = "gain_g0"
-figure = "gain.gain_mv_per_fc"
-min = 6.4
-max = 9.6
-[[spec]]
-name = "peaking_time"
-figure = "gain.peaking_us"
-min = 1.6
-max = 2.4
-stretch = true
+VALUES = """\
+row,where,value,unit,netlist
+gain_g0,tt,7.8704,mV/fC,schematic
+gain_g0,ss_passives_low,9.0123,mV/fC,schematic
+gain_g0,ff_passives_high,6.8901,mV/fC,schematic
+peaking_time,tt,2.1408,us,schematic
+peaking_time,ss_passives_low,1.5811,us,schematic
+peaking_time,ff_passives_high,2.8012,us,schematic
 """
 
+DOCUMENT = f"""\
+# Crossing runs
 
-def test_figures_from_the_summary_line():
-    text = "gain slow_cold: charge=2.7e-14, gain_mv_per_fc=7.0541, peaking_us=none\nNot a sign-off. Schematic of csa_pair; runs in x\n"
-    assert crossings.figures(text, "gain", "slow_cold") == {"charge": 2.7e-14, "gain_mv_per_fc": 7.0541, "peaking_us": None}
+Prose above the table.
+
+{crossings.BEGIN}
+an old table
+{crossings.END}
+
+Prose below the table.
+"""
+
+COMMAND = "signoff run benches/crossings.toml --only spec --out build/crossings"
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "gain tt: gain_mv_per_fc=7.05\n",
-    "gain slow_cold: the command of bench gain exited with 1: see the log\n",
-    "gain slow_cold: \n",
+def run_folder(folder, table=TABLE, values=VALUES, verdict="SIGNOFF FAIL"):
+    (folder / "run" / "spec").mkdir(parents=True)
+    (folder / "run" / "spec" / "table.md").write_text(table)
+    (folder / "run" / "spec" / "values.csv").write_text(values)
+    os.utime(folder / "run" / "spec" / "values.csv", (1766368800, 1766368800))
+    (folder / "run.log").write_text(f"spec: 2 of 3 rows measured\n{verdict}\n")
+    (folder / "run.time").write_text("1230.0 4000.0 140.0\n")
+    (folder / "crossings.md").write_text(DOCUMENT)
+
+
+def rewrite(folder):
+    return crossings.main([str(folder / "crossings.md"), "--run", str(folder / "run"), "--log", str(folder / "run.log"),
+                           "--time", str(folder / "run.time"), "--command", COMMAND])
+
+
+@pytest.fixture(autouse=True)
+def fixed_tree(monkeypatch):
+    monkeypatch.setattr(crossings, "tree", lambda: "commit abc1234")
+
+
+def test_the_table_is_copied_into_the_document(tmp_path):
+    print("three rows: one met, one not measured, one stretch row missed")
+    run_folder(tmp_path)
+    assert rewrite(tmp_path) == 0
+    text = (tmp_path / "crossings.md").read_text()
+    expected = [
+        crossings.BEGIN,
+        "",
+        f"Run: `{COMMAND}` on commit abc1234, 2025-12-22, 20 min wall and 69 min of CPU. The run ended `SIGNOFF FAIL`.",
+        "",
+        "| Row | Specification | tt | ss_passives_low | ff_passives_high | Status |",
+        "|---|---|---|---|---|---|",
+        "| Gain at G = 0, 27 fC on the collecting grid (mV/fC) | at least 6.4, at most 9.6 | 7.87 | 9.012 | 6.89 | met on the schematic |",
+        "| Relative gain 0.62, error from nominal, mean and 3 sigma (%) | at least -3, at most 3 |  |  |  | not measured |",
+        "| Peaking time (us) | at least 1.6, at most 2.4 | 2.141 | 1.581 | 2.801 | missed on the schematic (stretch) |",
+        "",
+        crossings.END,
+    ]
+    assert text == "# Crossing runs\n\nProse above the table.\n\n" + "\n".join(expected) + "\n\nProse below the table.\n"
+
+
+def test_rewriting_twice_gives_the_same_document(tmp_path):
+    run_folder(tmp_path)
+    assert rewrite(tmp_path) == 0
+    first = (tmp_path / "crossings.md").read_text()
+    assert rewrite(tmp_path) == 0
+    assert (tmp_path / "crossings.md").read_text() == first
+
+
+@pytest.mark.parametrize("spoil, says", [
+    ("values that do not fit the table", "has no matching values"),
+    ("a value that is no number", "is not a number"),
+    ("no values file", "no such file"),
+    ("a table cut short", "cells where the header has"),
+    ("no verdict", "the last line is no verdict"),
+    ("no markers", "needs one pair"),
 ])
-def test_figures_refuse_a_missing_or_garbled_line(text):
-    assert crossings.figures(text, "gain", "slow_cold") is None
-
-
-@pytest.mark.parametrize("first, second", [(6.0, 6.4), (6.4, 6.0)])
-def test_limits_take_the_tighter_row(tmp_path, first, second):
-    path = tmp_path / "limits.toml"
-    path.write_text(f'[[spec]]\nfigure = "a.b"\nmin = {first}\n[[spec]]\nfigure = "a.b"\nmin = {second}\nmax = 9\n')
-    assert crossings.limits(path) == {"a.b": (6.4, 9, False)}
-
-
-def test_limits_of_the_project():
-    rows = crossings.limits(ROOT / crossings.LIMITS)
-    assert rows["gain.gain_mv_per_fc"] == (6.4, 9.6, False)
-    assert rows["gain.peaking_us"] == (1.6, 2.4, True)
-    assert rows["function.peak_mv"] == (172.8, 259.2, False)
-
-
-@pytest.mark.parametrize("value, verdict", [(6.39, "MISSED"), (6.4, ""), (9.6, ""), (9.61, "MISSED")])
-def test_judge_both_edges(value, verdict):
-    assert crossings.judge(value, (6.4, 9.6, False)) == verdict
-    assert crossings.judge(value, (6.4, 9.6, True)) == (verdict and "missed, stretch")
-
-
-def test_a_failed_run_fails_the_table(tmp_path, monkeypatch, capsys):
-    (tmp_path / "crossings.toml").write_text(CONFIG)
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    said = {"slow_cold": ("gain slow_cold: gain_mv_per_fc=6.1, peaking_us=2.59\nNot a sign-off. Schematic of csa_pair; runs in x\n", 0),
-            "fast_hot_low": ("gain fast_hot_low: the command of bench gain exited with 1\n", 1)}
-
-    def fake(line, **_):
-        text, code = said[line[line.index("--corner") + 1]]
-        return subprocess.CompletedProcess(line, code, text, "")
-
-    monkeypatch.setattr(crossings.subprocess, "run", fake)
-    print("one crossing with a missed gain, the other a failed run")
-    code = crossings.main(["--config", str(tmp_path / "crossings.toml"), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "out")])
-    table = (tmp_path / "out" / "table.md").read_text()
-    assert code == 1
-    assert "| gain.gain_mv_per_fc | 6.4 to 9.6 | **6.1 (MISSED)** | **FAILED** |" in table
-    assert "| gain.peaking_us | 1.6 to 2.4 (stretch) | **2.59 (missed, stretch)** | **FAILED** |" in table
-    assert "Schematic of csa_pair" in table
-    assert "FAILED gain at fast_hot_low" in capsys.readouterr().out
-
-
-def test_a_clean_run_passes(tmp_path, monkeypatch):
-    (tmp_path / "crossings.toml").write_text(CONFIG)
-    (tmp_path / "limits.toml").write_text(LIMITS)
-
-    def fake(line, **_):
-        corner = line[line.index("--corner") + 1]
-        return subprocess.CompletedProcess(line, 0, f"gain {corner}: gain_mv_per_fc=8.0, peaking_us=2.0\n", "")
-
-    monkeypatch.setattr(crossings.subprocess, "run", fake)
-    code = crossings.main(["--config", str(tmp_path / "crossings.toml"), "--limits", str(tmp_path / "limits.toml"), "--out", str(tmp_path / "out")])
-    assert code == 0
-    assert "| gain.gain_mv_per_fc | 6.4 to 9.6 | 8 | 8 |" in (tmp_path / "out" / "table.md").read_text()
-
-
-def test_the_caption_names_extracted_cells():
-    results = {("gain", "tt"): {"netlist": "Schematic of diffamp, shaper"}}
-    setup = {"library": {"cells": ["csa_pair", "diffamp", "shaper"]}, "cell": [{"name": "csa_pair", "layout": "x.gds"}]}
-    assert crossings.netlists(results, setup) == "Schematic of diffamp, shaper. Extracted layout of csa_pair."
-    assert crossings.netlists({("gain", "tt"): {"netlist": None}}, setup) == "The netlists are unknown, since no run finished."
+def test_a_broken_run_leaves_the_document_alone(tmp_path, capsys, spoil, says):
+    print(f"a run with {spoil}")
+    run_folder(tmp_path)
+    if spoil == "values that do not fit the table":
+        (tmp_path / "run" / "spec" / "values.csv").write_text(VALUES.replace("6.8901", "6.9"))
+    elif spoil == "a value that is no number":
+        (tmp_path / "run" / "spec" / "values.csv").write_text(VALUES.replace("9.0123", "nine"))
+    elif spoil == "no values file":
+        (tmp_path / "run" / "spec" / "values.csv").unlink()
+    elif spoil == "a table cut short":
+        (tmp_path / "run" / "spec" / "table.md").write_text(TABLE.rsplit("|", 3)[0] + "\n")
+    elif spoil == "no verdict":
+        (tmp_path / "run.log").write_text("spec: 2 of 3 rows measured\nTraceback (most recent call last):\n")
+    else:
+        (tmp_path / "crossings.md").write_text("# Crossing runs\n")
+    before = (tmp_path / "crossings.md").read_text()
+    assert rewrite(tmp_path) == 1
+    assert says in capsys.readouterr().err
+    assert (tmp_path / "crossings.md").read_text() == before

@@ -53,31 +53,145 @@ def test_function_needs_the_trigger(tmp_path, capsys, monkeypatch):
     assert figures(capsys, "function", tmp_path)["peak_mv"] == "failed"
 
 
+# a settling wave from the start of each transient, the same in a pulse run and its quiet twin
+WAVE = -1.1e-4 * (TIME / 1e-6) ** 2 * np.exp(-TIME / 1e-6) / (4 * math.exp(-2))
+
+
+def step(height, time=TIME):
+    return height * np.clip((time - post.EVENT) / 20e-9, 0, 1)
+
+
+def pulse_pair(folder, setting, nominal, split):
+    """Both test-pulse runs of a setting, built from a known split of its relative-gain error."""
+    cap, res, loop_c, loop_nc, cross_c, cross_nc = (split[key] for key in ("cap", "res", "loop_c", "loop_nc", "cross_c", "cross_nc"))
+    gain_c = 1.2
+    gain_nc = nominal * (1 + res) * gain_c
+    core_c, core_nc = 0.054, 0.054 * (1 + cap)
+    for chain, own, other, share, loop in (("c", core_c, core_nc, cross_c, loop_c), ("nc", core_nc, core_c, cross_nc, loop_nc)):
+        vo_c, vo_nc = (own, share * own) if chain == "c" else (share * own, own)
+        ideal = gain_c * vo_c - gain_nc * vo_nc
+        diff = ideal * (1 - loop)
+        error = 0.5 * (ideal - diff)
+        write(folder, f"{setting}_{chain}", {
+            "v(shape)": cr_rc2(diff * 4) + WAVE,
+            "v(xchannel.xcsa.vo_c)": 0.5466 + step(vo_c),
+            "v(xchannel.xcsa.vo_nc)": 0.5465 + step(vo_nc),
+            "v(xchannel.diff)": 0.9097 + step(diff),
+            "v(xchannel.xdiff.inp)": 0.9085 + step(vo_c / 2),
+            "v(xchannel.xdiff.inn)": 0.9087 + step(vo_c / 2 - error),
+        })
+    ratio = nominal * (1 + res)
+    return {
+        "cap": cap * 100,
+        "res": res * 100,
+        "loop": (loop_c / (1 - loop_c) - loop_nc / (1 - loop_nc)) * 100,
+        "xtalk": (ratio * cross_c - cross_nc / ratio) * 100,
+    }
+
+
+def replace_shape(folder, name, shape):
+    table = (folder / f"{name}.txt").read_text().splitlines()
+    rows = [line.split() for line in table[1:]]
+    text = [table[0]] + [" ".join([row[0], f"{value: .8e}", *row[2:]]) for row, value in zip(rows, shape + WAVE)]
+    (folder / f"{name}.txt").write_text("\n".join(text) + "\n")
+
+
+SPLITS = {
+    "g062": {"cap": 0.005, "res": -0.008, "loop_c": 0.0006, "loop_nc": 0.0013, "cross_c": 0.002, "cross_nc": 0.0005},
+    "g051": {"cap": -0.003, "res": 0.004, "loop_c": 0.0009, "loop_nc": 0.0002, "cross_c": -0.001, "cross_nc": 0.003},
+}
+
+
+def matching_folder(folder, residual=0.0):
+    single = cr_rc2(0.215)
+    since = np.clip(TIME - START, 0, None) / 1e-6
+    write(folder, "single", {"v(shape)": single + WAVE})
+    write(folder, "both", {"v(shape)": 0.45 + residual * np.sin(since) * np.exp(-since / 3) + WAVE})
+    for twin in ("g1", "g062_c", "g062_nc", "g051_c", "g051_nc"):
+        write(folder, f"quiet_{twin}", {"v(shape)": 0.45 + WAVE})
+    return {setting: pulse_pair(folder, setting, post.NOMINAL_G[setting], split) for setting, split in SPLITS.items()}
+
+
 @pytest.mark.parametrize("residual", [0.004, -0.004])
 def test_matching(tmp_path, capsys, residual):
-    print(f"a residual of {residual * 1e3:+.0f} mV on a 215 mV pulse, G 1% high and 2% low")
-    single = cr_rc2(0.215)
-    bipolar = 0.45 + residual * np.sin(np.clip(TIME - START, 0, None) / 1e-6) * np.exp(-np.clip(TIME - START, 0, None) / 3e-6)
-    write(tmp_path, "single", {"v(shape)": single})
-    write(tmp_path, "both", {"v(shape)": bipolar})
-    for setting, ratio in (("g062", 0.62 * 1.01), ("g051", 0.51 * 0.98)):
-        write(tmp_path, f"{setting}_c", {"v(shape)": cr_rc2(0.2)})
-        write(tmp_path, f"{setting}_nc", {"v(shape)": 0.9 - cr_rc2(0.2 * ratio)})
+    print(f"a residual of {residual * 1e3:+.0f} mV on a 215 mV pulse")
+    matching_folder(tmp_path, residual)
     values = figures(capsys, "matching", tmp_path)
-    extreme = residual * np.max(np.abs(np.sin(np.clip(TIME - START, 0, None) / 1e-6) * np.exp(-np.clip(TIME - START, 0, None) / 3e-6)))
+    since = np.clip(TIME - START, 0, None) / 1e-6
+    extreme = residual * np.max(np.abs(np.sin(since) * np.exp(-since / 3)))
     assert float(values["residual_pct"]) == pytest.approx(extreme / 0.215 * 100, rel=1e-3)
+
+
+def test_matching_splits_the_gain_error(tmp_path, capsys):
+    print("known capacitor, resistor, loop-gain and crosstalk terms at each G setting")
+    expected = matching_folder(tmp_path)
+    values = figures(capsys, "matching", tmp_path)
+    for setting, terms in expected.items():
+        for term, value in terms.items():
+            print(f"{setting} {term}: {values[f'{setting}_{term}_pct']} against {value:.5f}")
+            assert float(values[f"{setting}_{term}_pct"]) == pytest.approx(value, abs=2e-4)
+        total = sum(terms.values())
+        assert float(values[f"{setting}_sum_pct"]) == pytest.approx(total, abs=5e-4)
+        print(f"{setting} error {values[f'{setting}_error_pct']} against the first-order sum {total:.4f}")
+        assert float(values[f"{setting}_error_pct"]) == pytest.approx(total, abs=0.02)
+
+
+def test_matching_error_from_the_shaped_pulses(tmp_path, capsys):
+    print("G 1% high and 2% low in the shaped pulses alone")
+    matching_folder(tmp_path)
+    for setting, ratio in (("g062", 0.62 * 1.01), ("g051", 0.51 * 0.98)):
+        for chain, height in (("c", 0.2), ("nc", -0.2 * ratio)):
+            replace_shape(tmp_path, f"{setting}_{chain}", cr_rc2(height))
+    values = figures(capsys, "matching", tmp_path)
     assert float(values["g062_error_pct"]) == pytest.approx(1.0, abs=0.01)
     assert float(values["g051_error_pct"]) == pytest.approx(-2.0, abs=0.01)
 
 
 def test_matching_refuses_a_pulse_of_the_wrong_sign(tmp_path, capsys):
-    write(tmp_path, "single", {"v(shape)": cr_rc2(0.215)})
-    write(tmp_path, "both", {"v(shape)": cr_rc2(0.001)})
+    matching_folder(tmp_path)
     for setting in ("g062", "g051"):
-        write(tmp_path, f"{setting}_c", {"v(shape)": cr_rc2(0.2)})
-        write(tmp_path, f"{setting}_nc", {"v(shape)": cr_rc2(0.1)})
+        replace_shape(tmp_path, f"{setting}_nc", cr_rc2(0.1))
     values = figures(capsys, "matching", tmp_path)
-    assert values["g062_error_pct"] == "failed" and values["g051_error_pct"] == "failed"
+    for setting in ("g062", "g051"):
+        assert values[f"{setting}_error_pct"] == "failed"
+        assert values[f"{setting}_sum_pct"] == "failed"
+
+
+def test_matching_split_fails_on_a_falling_core_step(tmp_path, capsys):
+    print("the nc core stepping down in its own run, as with the chains' vectors swapped in one file")
+    matching_folder(tmp_path)
+    split = dict(SPLITS["g062"], cap=-2.0)
+    pulse_pair(tmp_path, "g062", 0.62, split)
+    values = figures(capsys, "matching", tmp_path)
+    assert all(values[f"g062_{term}_pct"] == "failed" for term in ("cap", "res", "loop", "xtalk", "sum"))
+    assert values["g051_sum_pct"] != "failed"
+
+
+def test_matching_takes_out_the_settling_wave(tmp_path, capsys):
+    print("pulse runs carrying a 0.11 mV settling wave, and quiet twins without it")
+    matching_folder(tmp_path)
+    for twin in ("g1", "g062_c", "g062_nc", "g051_c", "g051_nc"):
+        write(tmp_path, f"quiet_{twin}", {"v(shape)": np.full_like(TIME, 0.45)})
+    values = figures(capsys, "matching", tmp_path)
+    print(f"g062 error {values['g062_error_pct']} with the wave left in")
+    assert abs(float(values["g062_error_pct"]) - float(values["g062_sum_pct"])) > 0.03
+
+
+@pytest.mark.parametrize("name", ["g051_nc.txt", "quiet_g051_nc.txt"])
+@pytest.mark.parametrize("spoil", ["missing file", "missing vector", "garbled row"])
+def test_matching_fails_on_a_broken_trace(tmp_path, capsys, spoil, name):
+    print(f"{name} with a {spoil}")
+    matching_folder(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    if spoil == "missing file":
+        path.unlink()
+    elif spoil == "missing vector":
+        path.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
+    else:
+        path.write_text("\n".join(lines[:300] + [lines[300].replace("e-0", "e-O", 1)] + lines[301:]) + "\n")
+    assert post.main(["matching", "--dir", str(tmp_path)]) == 1
+    assert name in capsys.readouterr().err
 
 
 def test_noise(tmp_path, capsys):
