@@ -98,4 +98,5 @@ plots: deps layout
 	$(PYTHON) -m empra.plot pulses build/signoff/empra/spec/linearity/tt doc/pulses.png
 	$(PYTHON) -m empra.plot spectrum build/signoff/empra/spec/noise/tt doc/noise.png
 	$(PYTHON) -m empra.plot event build/signoff/empra/spec/function/tt doc/event.png
+	$(PYTHON) -m empra.plot model build/signoff/empra/spec/model/tt doc/model.png
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/layout.png

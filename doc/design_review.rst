@@ -122,3 +122,53 @@ The first cut, its netlists, benches and waveforms were reviewed in the same way
      - minor
      - The layout is part of the build that make, make event, make signoff and CI call, and the recorded benches take the layout too.
      - CI on a clean clone, and make event in it.
+
+Third round
+===========
+
+The channel with its drawn core was reviewed by running CI on a clean clone with an empty HOME and by reading the schematics, the layout script, the extracted netlist, the sign-off reports and the pending list (T1 to T3). The model plan was then read by a reviewer who had no part in it (T4 to T7). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The core's row was judged on the schematic, because its bench held the bias cell and the difference network, which have no layout. signoff holds a row to the extracted netlist only when every cell of its bench is drawn.
+     - serious
+     - The bench holds csa_pair alone. Bench currents with the bias cell's output resistance feed its bias pins, and res_high_po strings equal to the difference network's input at G = 1 load its outputs, with the channel's wire loads.
+     - Row chain_match in signoff/csa_pair.toml, on the extracted netlist, with 20 samples at tt, ss_cold and ff_hot: -0.29% worst (ff_hot, 3 sigma), and signoff holds it to the extracted netlist.
+   * - T2
+     - The crossing script compared each figure with the limits itself, which is the check that signoff makes.
+     - minor
+     - A configuration outside signoff/ includes the locked limits and adds the crossing corners, and `make crossings` runs signoff on it. The document copies signoff's own table, and the script's comparison and its tests are gone.
+     - `make crossings`, recorded in doc/crossings.md.
+   * - T3
+     - Magic extracts a capacitance between each MIM unit's plates that the kit's model already allows for in its widened plate, so the gain on silicon may be about 5% above the extracted reading, near the 9.6 mV/fC limit at ff_hot.
+     - minor
+     - A recorded run of the gain bench on the extracted core with that plate-to-plate capacitance taken out (`make fringe`). It reads 9.37 mV/fC at ff_hot and 8.24 at tt, against 8.89 and 7.87 on the extracted core, so both readings meet the row and the units stay as they are.
+     - `make fringe` at ff_hot and tt, recorded in the datasheet.
+   * - T4
+     - A slip in a block moves the model and the transistors alike, because the model takes its parameters from block runs, so a fault aimed at the model's row would catch nothing. A slip in csa_pair's schematic reaches no simulation of the channel.
+     - serious
+     - One fault halves the shaper's input capacitor and is aimed at the gain row. The other swaps the charge amplifiers' outputs at the difference amplifier in the channel netlist, which no block run passes through, and is aimed at the model's row.
+     - The two [[fault]] entries of signoff/empra.toml: the halved capacitor gives 3.94 mV/fC at tt against 6.4 at least, the swapped inputs -199.7% against 3%, and the model bench's shaper gain falls from 16.72 to 8.34 under the first.
+   * - T5
+     - The model bench has no mismatch, and a block deck draws its mismatch in another order than the channel, so no other bench can split a sample's G error.
+     - serious
+     - The matching bench prints the capacitor ratio, resistor ratio, loop-gain and crosstalk terms from the same runs and draw as its G errors, and their sum.
+     - Bench matching at three corners with 20 samples, tabulated in the datasheet: the terms' sum follows the G error within 0.12% in every sample.
+   * - T6
+     - One charge step cannot separate Cf from the amplifier's gain, so a fit to one step would make the capacitor and loop-gain terms arbitrary.
+     - minor
+     - The model bench takes Cf and the gain from two equal charges, once at the bare input and once with the sensor's known 23.25 pF added.
+     - Bench model, which prints the gain and the loop crossover: A of 35,000 to 39,000 and a one-pole crossover of 4.4 to 6.0 MHz, against 3.9 MHz from the stability bench at tt, whose amplifier has more than one pole.
+   * - T7
+     - The CI budget priced the channel's runs only, and left out the core's samples, its layout checks, the model bench and the faults.
+     - minor
+     - The core's bench is one short transient, each model-bench corner is two block sessions and two events, and the faults are aimed at rows without samples.
+     - CI's log and the README's time table: @T7@.

@@ -1,7 +1,6 @@
 # Behavioural model: block fits and the 27 fC comparison
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, tian
+from . import command, measure, tian
 from .spiceout import SpiceOutputError, read_table, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -679,16 +678,9 @@ def compile_model(folder):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 1
-    except ValueError:
-        print("error: SIGNOFF_VDD or SIGNOFF_TEMP is not a number", file=sys.stderr)
+        folder, netlist, header, vdd, temperature = command.environment()
+    except command.CommandError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     try:
         for path in (netlist, header):

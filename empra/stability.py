@@ -1,12 +1,11 @@
 # Phase margins of the channel's feedback amplifiers
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, tian
+from . import command, measure, tian
 from .spiceout import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,15 +119,9 @@ def worst(margins):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 1
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}", file=sys.stderr)
+        folder, netlist, header, vdd, _ = command.environment()
+    except command.CommandError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     try:
         netlist = tian.expand(netlist.read_text(), netlist.parent)

@@ -12,7 +12,7 @@ tp --+-- 500 fF (ten_c), 500 fF (ten_nc)          bias <-- ibias (10 uA) feeds e
 
 ## Results
 
-The figures below come from the sign-off run of this release (`make signoff`), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). In that run the charge-amplifier pair is simulated from its extracted layout and the other four cells from their schematics, so every figure but the last two rows stands on the extracted core. Rows with mismatch use 20 fixed-seed samples at each corner and are judged at the mean plus and minus 3 sigma. The worst corner is given.
+The figures below come from the sign-off run of this release (`make signoff`), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). In that run the charge-amplifier pair is simulated from its extracted layout and the other four cells from their schematics, and the core's own row comes from the sign-off run of signoff/csa_pair.toml. Rows with mismatch use 20 fixed-seed samples at each corner and are judged at the mean plus and minus 3 sigma. The worst corner is given.
 
 | Figure | Specification | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 | Gain at G = 0 | 6.4 to 9.6 mV/fC | 6.98 mV/fC (7.87 at tt, 8.89 at ff_hot) | ss_cold | extracted core |
 | Residual of 27 fC on both grids at G = 1 | within 2% | 0.53% | ff_hot, 3 sigma | extracted core |
 | G at 0.62, error | within 3% | -0.62% | ss_cold, 3 sigma | extracted core |
-| G at 0.51, error | within 3% | 0.57% | tt, 3 sigma | extracted core |
+| G at 0.51, error | within 3% | -0.52% | ss_cold, 3 sigma | extracted core |
 | ENC at G = 0, from .noise | 1000 e- or less | 946 e- (876 at tt) | ff_hot | extracted core |
 | Integral nonlinearity to 100 fC | 0.5% FS or less | 0.069% FS | ff_hot | extracted core |
 | Trigger margin, fires on 8 fC | 0 mV or more | 15.7 mV | ss_cold, 3 sigma | extracted core |
@@ -28,17 +28,18 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 | Power at tt | 3.5 mW or less | 2.33 mW | tt | extracted core |
 | Reset decay time constant | 50 us or more | 94 us | ff_hot | extracted core |
 | Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.9 / 61.4 / 75.8 degrees | tt, ff_hot, ff_hot | extracted core |
-| Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.32% | ff_hot, 3 sigma | extracted core, bias and load schematic |
+| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.31% | ff_hot | model, and transistors with the extracted core |
+| Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.29% | ff_hot, 3 sigma | extracted core alone |
 | Peaking time (stretch row) | 1.6 to 2.4 us | 2.60 us, missed | ss_cold | extracted core |
 | ENC at G = 1 (stretch row) | 1400 e- or less | 1480 e-, missed | ff_hot | extracted core |
 
-The drawn core passes DRC and LVS, and the planted layout fault (a capacitor unit mapped to the wrong chain) is caught by LVS. The model against the transistors (within 3%) has no figure yet, because the model is not built. [doc/datasheet.md](doc/datasheet.md) gives the pins, every corner and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists what is still open.
+The drawn core passes DRC and LVS. The model is the Verilog-A file model/empra.va, compiled by OpenVAF, with every parameter fitted to block runs at the corner being signed off. Three planted faults are caught: a capacitor unit mapped to the wrong chain (by LVS), the shaper's input capacitor halved (by the gain row) and the difference amplifier's inputs swapped in the channel netlist (by the model's row). [doc/datasheet.md](doc/datasheet.md) gives the pins, every corner, the split of the G error and of the ENC, the model's parameters and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists the two stretch rows that are missed.
 
 ![Layout of the charge-amplifier pair](doc/layout.png)
 
 ## Getting started
 
-You need the sign-off tool `signoff`, xschem, ngspice, Magic, the SKY130 PDK under `$PDK_ROOT` (sky130A), GNU make and Python 3. The make targets install the Python packages in requirements.txt. Two commands do everything on a fresh machine:
+You need the sign-off tool `signoff`, xschem, ngspice, Magic, OpenVAF, the SKY130 PDK under `$PDK_ROOT` (sky130A), GNU make and Python 3. The make targets install the Python packages in requirements.txt. Two commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -47,20 +48,33 @@ You need the sign-off tool `signoff`, xschem, ngspice, Magic, the SKY130 PDK und
 
 ![CPG event at tt](doc/event.png)
 
-Other targets: `make layout` draws the core into build/layout with Magic, `make signoff` runs the whole sign-off, `make crossings` runs the short benches at the crossings recorded in [doc/crossings.md](doc/crossings.md), `make powerup` and `make overload` run the recovery benches recorded in [doc/recovery.md](doc/recovery.md), and `make plots` redraws the datasheet's plots and the layout picture from the last sign-off run (the picture needs the klayout module, through `PYTHON_EXE`).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the core into build/layout with Magic |
+| `make signoff` | Runs the whole sign-off of the channel |
+| `make model` | Fits the model at one corner, runs it against the transistors and plots both pulses into doc/model.png |
+| `make crossings` | Runs signoff on benches/crossings.toml, the locked rows at the three corners and four crossings, and copies its table into [doc/crossings.md](doc/crossings.md). It ends with signoff's own status, which is a failure while the sample rows stand unmeasured there. |
+| `make fringe` | Runs the gain bench at ff_hot on the extracted core without the MIM plate-to-plate capacitance |
+| `make noise-split` | Splits the ENC at G = 0 by source at one corner |
+| `make powerup`, `make overload` | Run the recovery benches recorded in [doc/recovery.md](doc/recovery.md) |
+| `make plots` | Redraws the datasheet's plots and the layout picture from the last sign-off run (the picture needs the klayout module, through `PYTHON_EXE`) |
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN on both: every binding row is met, and what is not built yet (the model and its agreement row, the gain split, the two circuit faults) or not signed off (the core's chain-match row, which signoff counts as met on the schematic because its bench keeps the bias cell as a schematic) or missed (the two stretch rows) stands in signoff/pending, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF PASS on both. The two stretch rows, peaking time and ENC at G = 1, are printed as missed and gate nothing, and signoff/pending, which CI prints, lists them with their figures.
 
 CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
 | Measurement | CPU time |
 |---|---|
-| One matching run at ss_cold without mismatch (six events, `signoff sim` with the extracted core) | 31 s |
-| Longest bench at tt (stability, twelve loop runs, `signoff sim`) | 62 s |
-| Whole sign-off run of signoff/empra.toml | 6.7 min on 8 cores |
-| CI from a clean clone (`bash .ci/run`, empty HOME, layout, extraction, DRC, LVS and the layout fault included) | 471 s on 8 cores, 51 min of CPU |
+| One matching run at tt with mismatch (six events and their quiet twins, `signoff sim` with the extracted core) | 34 s |
+| Longest bench at tt (model, block runs, fit and both events, `signoff sim`) | 70 s |
+| Stability bench at tt (twelve loop runs, `signoff sim`) | 62 s |
+| Whole sign-off run of signoff/empra.toml, both circuit faults included | 513 s on 8 cores, 58 min of CPU |
+| Whole sign-off run of signoff/csa_pair.toml (DRC, LVS, extraction, 60 chain-match runs and the layout fault) | 53 s on 8 cores, 3.7 min of CPU |
+| CI from a clean clone (`bash .ci/run`, empty HOME) | @CI@ |
 
 ## Design
 
@@ -68,9 +82,10 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the la
 |---|---|
 | cells | The five leaf cells as xschem schematics (csa_pair, diffamp, shaper, trigger, bias) |
 | layout | csa_pair.tcl, the Magic script that draws the core, and plot.py, which draws its picture |
+| model | empra.va, the Verilog-A model of the channel |
 | channel | empra.spice, the channel above the leaf cells, with estimated wire loads |
-| benches | The sensor model, the bench fixture, one ngspice deck for each bench, and the configurations of the crossing and recovery runs |
-| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain), the stability bench and the crossing runs |
+| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks in benches/model, and the configurations of the crossing, recovery and fringe runs |
+| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability and model benches, the ENC split, the fringe removal and the crossing table |
 | tests | Known-answer tests of the measurements, and their test inputs in tests/cases |
 | signoff | The sign-off configurations of the channel and the core, the locked limits and the pending list |
 | doc | The datasheet, the design review, crossing and recovery results, and a note for each design failure in doc/failures |

@@ -15,13 +15,13 @@ slow_cold has the settings of the sign-off corner ss_cold, so its column repeats
 
 ## What the run leaves out
 
-The configuration lists only the benches whose rows hold at every corner: function, gain, noise, linearity, decay and stability. The rows of the matching and trigger benches draw 20 mismatch samples at tt, ss_cold and ff_hot alone, and the power row is held at tt, so a run with those benches listed would repeat that part of the sign-off run and measure nothing at a crossing. Those 120 runs of about 30 s each would add about an hour of CPU time to the 14 minutes that this run took. The model has no bench yet. signoff reports each of these rows as not measured, and the run ends SIGNOFF FAIL for that reason. Their figures stand in the sign-off run, and this run says nothing about them at the crossings.
+The configuration lists the benches whose rows hold at every corner (function, gain, noise, linearity, decay, stability and the model), and the power bench, whose row is held at tt. The rows of the matching and trigger benches draw 20 mismatch samples at tt, ss_cold and ff_hot alone, so a run with those benches listed would repeat that part of the sign-off run and measure nothing at a crossing. Those 120 runs of about 30 s each would add about an hour of CPU time. signoff reports these rows as not measured, and the run ends SIGNOFF FAIL for that reason. Their figures stand in the sign-off run, and this run says nothing about them at the crossings.
 
 ## Results
 
 <!-- begin: written by python3 -m empra.crossings from the run's spec/table.md and spec/values.csv; do not edit by hand -->
 
-Run: `signoff run benches/crossings.toml --only spec -j 2 --out build/crossings` on the working tree on commit 676227e, with uncommitted changes, 2026-12-22, 7 min wall and 14 min of CPU. The run ended `SIGNOFF FAIL empra-crossings (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults`.
+Run: `signoff run benches/crossings.toml --only spec --out build/crossings` on the working tree on commit fbc5472, with uncommitted changes, 2026-12-22, 3 min wall and 20 min of CPU. The run ended `SIGNOFF FAIL empra-crossings (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults`.
 
 | Row | Specification | tt | ss_cold | ff_hot | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Run: `signoff run benches/crossings.toml --only spec -j 2 --out build/crossings`
 | Integral nonlinearity at G = 0 up to 100 fC (%FS) | at most 0.5 | 0.0609 | 0.05389 | 0.06909 | 0.05389 | 0.06142 | 0.03247 | 0.09491 | met on the schematic |
 | Trigger at baseline + 35 mV: 8 fC peak above the comparator's trip point, mean and 3 sigma (mV) | at least 0 |  |  |  |  |  |  |  | not measured |
 | Trigger at baseline + 35 mV: 2 fC peak below the comparator's trip point, mean and 3 sigma (mV) | at least 0 |  |  |  |  |  |  |  | not measured |
-| Power of the whole channel at the typical corner (mW) | at most 3.5 |  |  |  |  |  |  |  | not measured |
+| Power of the whole channel at the typical corner (mW) | at most 3.5 | 2.331 |  |  |  |  |  |  | met on the schematic |
 | Small-signal decay time constant of the charge amplifiers' continuous reset (us) | at least 50 | 123.1 | 125.7 | 94.15 | 125.7 | 94.7 | 98.48 | 119.9 | met on the schematic |
 | Phase margin of the charge amplifiers with the sensor model (deg) | at least 45 | 76.85 | 77.28 | 77.32 | 77.28 | 77.3 | 78.45 | 76 | met on the schematic |
 | Phase margin of the difference amplifier (deg) | at least 45 | 62.19 | 64.08 | 61.38 | 64.08 | 61.5 | 62.39 | 62.99 | met on the schematic |
 | Phase margin of the shaper's amplifiers, the smaller (deg) | at least 45 | 80.99 | 77.18 | 75.8 | 77.18 | 76.29 | 75.53 | 84.06 | met on the schematic |
-| Model against transistors, shaped peak at 27 fC (%) | at least -3, at most 3 |  |  |  |  |  |  |  | not measured |
+| Model against transistors, shaped peak at 27 fC (%) | at least -3, at most 3 | -0.2676 | -0.2088 | -0.3102 | -0.2088 | -0.3183 | -0.2902 | -0.1881 | met on the schematic |
 | Peaking time (us) | at least 1.6, at most 2.4 | 2.141 | 2.604 | 1.709 | 2.604 | 1.712 | 1.583 | 2.8 | missed on the schematic (stretch) |
 | ENC at G = 1 with the sensor model, from .noise (e-) | at most 1400 | 1330 | 1218 | 1480 | 1218 | 1486 | 1267 | 1401 | missed on the schematic (stretch) |
 

@@ -2,7 +2,7 @@
 
 EMPRA reads both anode grids of a co-planar grid CdZnTe sensor. Each grid is AC-coupled through 1 nF to its own charge-sensitive amplifier with a continuous reset. The two amplifiers' buffered outputs feed a difference amplifier whose output is c - G nc, with G switched between 1, 0.62, 0.51 and 0. A CR-RC² shaper (three real poles at 1 us) forms a positive pulse on the baseline, and a continuous-time comparator drives trig high while the pulse is above vth. One bench current of 10 uA biases the whole channel.
 
-The two charge amplifiers are drawn as one common-centroid core. Every figure in this sheet comes from the sign-off run of this release (`make signoff`), in which the core is simulated from its extracted layout and the other four cells from their schematics, unless its table names another run.
+The two charge amplifiers are drawn as one common-centroid core. A behavioural model of the whole channel in Verilog-A follows the transistors within 0.31%. Every figure in this sheet comes from the sign-off run of this release (`make signoff`, with `signoff run signoff/csa_pair.toml` for the core's own rows), in which the core is simulated from its extracted layout and the other four cells from their schematics, unless its table names another run.
 
 ## Pins
 
@@ -40,6 +40,24 @@ Change G and the test enables only while tp rests at 0 V, so that the switching 
 
 ENC is estimated from a `.noise` run of the whole channel with the sensor model (both grids' 22 MOhm bias resistors and 6 nA of bulk current with its shot noise), integrated from 10 Hz to 100 MHz at the shaper output and divided by the shaped peak of one electron. Each phase margin is the smallest over the loops of its amplifiers at G = 1 and G = 0.
 
+The ENC at G = 0 splits by source as below at tt (`make noise-split`, which runs the noise bench's G = 0 case with every device's noise kept and integrates each group as the ENC is integrated). In the extracted core each device is placed in its group by the nets it touches: a device on a net of the non-collecting chain belongs to that chain, an nfet with its gate on in_c is an input segment, and a pfet with its gate on irst_c is the reset or its replica.
+
+| Source | ENC (e- rms) | Share of the variance |
+|---|---|---|
+| Input devices, white | 344 | 15.4% |
+| Input devices, 1/f | 355 | 16.4% |
+| Sensor, bias resistors and bulk current | 367 | 17.6% |
+| Reset and its replica | 47 | 0.3% |
+| Collecting chain, the rest (folded cascode's current source and sink, follower) | 338 | 14.9% |
+| Non-collecting chain | 178 | 4.1% |
+| Difference amplifier | 166 | 3.6% |
+| Shaper | 406 | 21.5% |
+| Bias cell | 219 | 6.2% |
+| Trigger and bench sources | 13 | 0.0% |
+| All, in quadrature | 876 | |
+
+The largest single sources are the bulk current's shot noise on the collecting grid (311 e-), two of the shaper's resistors (205 and 202 e-), the collecting grid's bias resistor (195 e-) and the bias cell's mirror for the collecting chain (158 e-).
+
 The peaking time and ENC at G = 1 miss their stretch rows at ss_cold and ff_hot. Both follow the shaper's time constants, which are res_high_po times MIM and move by 1.6 to 1 over the corners. [crossings.md](crossings.md) gives every figure at the crossings of process, supply, temperature and passives.
 
 ## Matching
@@ -48,17 +66,49 @@ Twenty fixed-seed mismatch samples at each corner. The rows are judged at the me
 
 | Figure | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
-| Residual of 27 fC on both grids at G = 1, of the single-grid peak (%) | 0.43 | 0.48 | 0.53 | within 2 |
-| G at 0.62, error from nominal (%) | -0.41 | -0.62 | -0.45 | within 3 |
-| G at 0.51, error from nominal (%) | 0.57 | -0.52 | 0.52 | within 3 |
-| Charge amplifier step difference, 27 fC on both grids, of the collecting chain's step (%) | -0.28 | -0.27 | -0.32 | within 2 |
+| Residual of 27 fC on both grids at G = 1, of the single-grid peak (%) | 0.44 | 0.48 | 0.53 | within 2 |
+| G at 0.62, error from nominal (%) | -0.52 | -0.62 | -0.50 | within 3 |
+| G at 0.51, error from nominal (%) | 0.51 | -0.52 | 0.51 | within 3 |
+| Charge amplifier step difference, 27 fC on both grids, of the collecting chain's step (%) | -0.25 | -0.24 | -0.29 | within 2 |
 | Trigger at baseline + 35 mV, margin above the trip point for 8 fC (mV) | 22.9 | 15.7 | 30.8 | 0 or more |
 | Trigger at baseline + 35 mV, margin below the trip point for 2 fC (mV) | 14.7 | 16.7 | 12.8 | 0 or more |
 | Trigger input offset, sigma (mV) | 1.55 | 1.56 | 1.54 | |
 
-The step difference comes from the sign-off run of signoff/csa_pair.toml, whose bench holds the extracted core with the bias cell and the difference network as schematics. G is measured through the test capacitors, from the shaped peaks of 27 fC injected into each chain in turn.
+The step difference comes from the sign-off run of signoff/csa_pair.toml, whose bench holds the extracted core alone. Bench currents at the levels that the bias cell delivers at tt, each with the bias cell's output resistance at that pin, feed its bias pins, and res_high_po strings equal to the difference network's input at G = 1 load its outputs. G is measured through the test capacitors, from the shaped peaks of 27 fC injected into each chain in turn. Each pulse run has a quiet twin with the same switches and no charge, whose shaped output is subtracted, because every mismatch sample starts its transient with a small settling wave of its own.
 
 Without mismatch, at tt, the residual is 0.08% on the extracted core (`signoff sim` of the matching bench with `--samples 0`). On the schematic it was 0.49% while the difference network's feedback switches sat at the amplifier's inverting input, with a 2.67 mV spike at the difference output while both charge amplifiers rose together. With the switches at the output end of their strings it fell to 0.13% and the spike to 0.42 mV (the same bench on the schematic before and after the change).
+
+### Split of the G error
+
+The matching bench splits each G error into four terms, from the same runs and the same mismatch draw as the error itself. The steps are read at the collecting pulse's shaped peak.
+
+| Term | Read from |
+|---|---|
+| Capacitor ratio | The two charge amplifiers' core output steps, each for 27 fC through its own test capacitor. It holds Ct/Cf of each chain and the amplifiers' own loop gain, which one step cannot separate. |
+| Resistor ratio | The difference stage's two gains, solved from both runs with the amplifier's input error added back. It holds the followers' output resistance in series with the network. |
+| Loop gain | The difference amplifier's input error over its output step, in the two runs. The collecting pulse moves both of its inputs, so the term holds its common-mode error too. |
+| Crosstalk | The other chain's core step, through the sensor's inter-grid capacitance and the amplifiers' finite gain. |
+
+Each cell gives the mean and 3 sigma over the 20 samples of the sign-off run at that corner (`python3 -m empra.splittable build/signoff/empra/spec/matching`).
+
+| G | Term | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.62 | Capacitor ratio (%) | +0.053 ± 0.248 | +0.052 ± 0.249 | +0.055 ± 0.246 |
+| 0.62 | Resistor ratio (%) | -0.026 ± 0.352 | -0.113 ± 0.358 | +0.132 ± 0.346 |
+| 0.62 | Loop gain (%) | -0.068 ± 0.028 | -0.060 ± 0.028 | -0.179 ± 0.086 |
+| 0.62 | Crosstalk (%) | -0.013 ± 0.008 | -0.019 ± 0.016 | -0.029 ± 0.015 |
+| 0.62 | Sum of terms (%) | -0.054 ± 0.423 | -0.140 ± 0.437 | -0.021 ± 0.406 |
+| 0.62 | G error (%) | -0.113 ± 0.410 | -0.193 ± 0.423 | -0.099 ± 0.398 |
+| 0.62 | G error less the sum, largest (%) | -0.093 | -0.088 | -0.121 |
+| 0.51 | Capacitor ratio (%) | +0.051 ± 0.247 | +0.052 ± 0.249 | +0.055 ± 0.245 |
+| 0.51 | Resistor ratio (%) | +0.143 ± 0.411 | +0.055 ± 0.416 | +0.300 ± 0.405 |
+| 0.51 | Loop gain (%) | -0.068 ± 0.028 | -0.060 ± 0.028 | -0.179 ± 0.086 |
+| 0.51 | Crosstalk (%) | -0.029 ± 0.011 | -0.036 ± 0.016 | -0.054 ± 0.020 |
+| 0.51 | Sum of terms (%) | +0.097 ± 0.483 | +0.011 ± 0.494 | +0.121 ± 0.478 |
+| 0.51 | G error (%) | +0.040 ± 0.469 | -0.040 ± 0.479 | +0.039 ± 0.470 |
+| 0.51 | G error less the sum, largest (%) | -0.084 | -0.082 | -0.116 |
+
+The spread comes from the capacitor and resistor ratios, and the sum follows the G error within 0.12% in every sample. Without mismatch at tt, the difference output's own steps at the peak time give exactly the sum (-0.109% at 0.62), while the shaped pulses give -0.164%. The rest, about -0.06%, is the shaper's view of the two paths' different settling in the first microsecond, which steps read at one time do not hold.
 
 ## Drawn core
 
@@ -66,7 +116,17 @@ Without mismatch, at tt, the residual is 0.08% on the extracted core (`signoff s
 
 csa_pair is drawn by layout/csa_pair.tcl and covers 0.113 mm². Its sixteen 7.5 um MIM units (four each of Cf_c, Cf_nc, Ct_c and Ct_nc) form one 4 x 4 array, in which each group's centroid lies at the array's centre, inside a ring of dummy units whose plates are shorted and tied to vss. Under it, each input device is four segments of 600/1.5 um in a 2 x 4 block (ABBA over BAAB), with a dummy device at each end of both rows. The rest of chain c is placed to the left, and chain nc is its mirror image to the right, stubs and tracks included. The core passes the kit's DRC with no error and matches its schematic in LVS.
 
-The extraction adds 0.48 pF to each input (480 fF at in_c and 483 fF at in_nc): 0.22 pF to vss, 0.17 pF to the fold node (the fringe between the input segments' gates and drains), 29 fF to vo and 23 fF to the test node. Of the last two, about 23 fF each is a fringe between the MIM plates that Magic extracts on top of the perimeter term of the kit's MIM model, so the units are sized to put the gain at 7.9 mV/fC on the extracted core. The inputs couple to each other by 17 fF.
+The extraction adds 0.48 pF to each input (480 fF at in_c and 483 fF at in_nc): 0.22 pF to vss, 0.17 pF to the fold node (the fringe between the input segments' gates and drains), 29 fF to vo and 23 fF to the test node. Of the last two, 22.8 fF each is a capacitance between the MIM plates (0.19 fF per um of each unit's edge) that Magic extracts on top of the kit's MIM model, whose plates are already widened by a fixed amount on each side. The units are sized to put the gain at 7.9 mV/fC on the extracted core. The inputs couple to each other by 17 fF.
+
+If the kit's widened plate already holds that edge capacitance, the extraction counts it twice, and the gain on silicon lies above the extracted reading. `make fringe` takes the plate-to-plate capacitance out of the extracted netlist (22.8 fF for each group of four units, and 16.9 fF on each compensation capacitor) and runs the gain bench again.
+
+| Gain at G = 0 (mV/fC) | Extracted core | Without the plate-to-plate capacitance | Margin to the limits |
+|---|---|---|---|
+| tt | 7.87 | 8.24 | 1.36 to 9.6 |
+| ff_hot | 8.89 | 9.37 | 0.23 to 9.6 |
+| ss_cold | 6.98 | 7.27 | 0.87 to 6.4 |
+
+Both readings meet the row at every corner, so the units keep their size. The readings come from `signoff sim benches/fringe.toml gain` at each corner, the run that `make fringe` makes at ff_hot, on the working tree of this release. A lone unit extracted by Magic shows a plate-to-plate capacitance that grows faster than its edge (2.6 fF at 5 um, 5.5 fF at 7.5 um, 20.6 fF at 15 um), so the 0.19 fF per um of edge holds only near this unit size.
 
 | Figure | Schematic | Extracted core | Corner |
 |---|---|---|---|
@@ -80,7 +140,56 @@ The extraction adds 0.48 pF to each input (480 fF at in_c and 483 fF at in_nc): 
 | Reset decay time constant (us) | 84 | 94 | ff_hot |
 | Phase margin, CSA (degrees) | 74.7 | 76.9 | tt |
 
-The schematic column comes from the same sign-off configuration without the core's layout key, run at the same commit. The schematic gain is higher because the units are sized for the extracted core, and at ff_hot it would miss the gain row. ENC rises by 4 to 5% with the added input capacitance.
+The schematic column comes from the same sign-off configuration without the core's layout key, run at the commit that first signed off the extracted core, before the matching bench took out each transient's settling wave. The schematic gain is higher because the units are sized for the extracted core, and at ff_hot it would miss the gain row. ENC rises by 4 to 5% with the added input capacitance.
+
+## Model
+
+model/empra.va is a continuous-time Verilog-A model of the whole channel, compiled by OpenVAF. Its ports are the channel's (in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, and a ground), and G, the supply and every block figure are parameters. Each chain is a charge amplifier of finite gain A with one pole, its feedback capacitor Cf and its own input capacitance, so that the sensor model's charge division happens at its input as at the transistors'. The reset discharges at I0·tanh(v/(2·n·UT)), the follower has its gain, and the difference stage forms a_c·v_c - a_nc(G)·v_nc with one pole. The shaper is K·s·tau1/((1 + s·tau1)(1 + s·tau2)(1 + s·tau3)) on the baseline v_bl, and the trigger is a tanh of shape - vth - v_os with one pole.
+
+The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges injected at the bare input and with the sensor's 23.25 pF added, because one step fixes only their product. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cf, chain c / nc (fF) | 508.9 / 508.6 | 574.9 / 574.6 | 448.7 / 448.5 |
+| Ct, chain c (fF) | 493.6 | 560.8 | 431.4 |
+| A, charge amplifier c | 39,200 | 38,700 | 35,300 |
+| Own input capacitance (pF) | 16.95 | 17.38 | 16.66 |
+| Loop crossover with the sensor (MHz) | 5.1 | 6.0 | 4.4 |
+| I0 (pA) | 125.6 | 119.1 | 158.9 |
+| Reset decay tau_r (us) | 136.8 | 125.8 | 98.7 |
+| Follower gain | 0.974 | 0.975 | 0.972 |
+| a_c / a_nc at G = 1 | 0.9875 / 0.9869 | 0.9889 / 0.9882 | 0.9862 / 0.9846 |
+| a_nc at G = 0.62 / 0.51 | 0.6128 / 0.5054 | 0.6133 / 0.5057 | 0.6119 / 0.5047 |
+| Shaper gain K | 16.72 | 16.69 | 16.75 |
+| tau1 / tau2 / tau3 (us) | 1.00 / 0.83 / 1.34 | 1.23 / 1.00 / 1.68 | 0.78 / 0.68 / 1.02 |
+| Baseline v_bl (mV) | 479.2 | 456.6 | 499.1 |
+| Trigger offset v_os (mV) | 0.14 | 0.19 | -0.01 |
+
+| Shaped peak, 27 fC | tt | ss_cold | ff_hot | Specification |
+|---|---|---|---|---|
+| CPG event at G = 1, transistors / model (mV) | 208.39 / 207.83 | 184.95 / 184.56 | 234.87 / 234.15 | |
+| Model against transistors (%) | -0.27 | -0.21 | -0.31 | within 3 |
+| Single grid at G = 0, model against transistors (%) | -0.19 | -0.19 | -0.30 | |
+
+![Model and transistors](model.png)
+
+The CPG event at tt on the transistors and on the model (model bench of the sign-off run). Each corner of the model bench takes about 70 s of CPU.
+
+The loop crossover is that of the model's one pole, fitted to the rise with the sensor attached. The stability bench finds the charge amplifier's unity-gain frequency at 3.9 MHz at tt, because the real amplifier has more than one pole. The I0 here is the asymptote of the tanh, and lies above the decay bench's figure, which is read from the slope after a 20 fC step.
+
+Without mismatch the model also splits its G error. At tt it puts the error at 0.62 at -0.25% (capacitor ratio +0.08%, resistor ratio -0.27%, loop gain 0.00%, crosstalk -0.07%), against -0.16% from the matching bench without mismatch. Its terms come from DC runs of the difference stage, which see neither the two paths' settling nor the common-mode error.
+
+## Faults
+
+Three slips are planted in copies of the project by the sign-off runs, and each must fail a check that passes without it.
+
+| Fault | Slip | Caught by | Seen in the run |
+|---|---|---|---|
+| Capacitor unit on the wrong chain | One entry of the capacitor array's map in the layout script names the wrong chain | LVS of the core (signoff/csa_pair.toml) | LVS fails |
+| Shaper input capacitor halved | The shaper's input capacitor drawn at 38.73 um square in place of 54.77 um | The gain row at G = 0 (signoff/empra.toml) | 3.94 mV/fC at tt, against 6.4 at least |
+| Difference inputs swapped | The channel netlist joins out_nc to the difference amplifier's c input and out_c to its nc input | The model's row (signoff/empra.toml) | -199.7% at tt |
+
+The core is simulated from its layout, so its schematic reaches no channel run, and the circuit slip is planted in the shaper. The model follows the blocks, so a slip in a block moves both. With the shaper's input capacitor halved, the model bench reads K = 8.34 against 16.72 at tt, and the stage 1 gain -0.51 against -1.03, while tau1 stays at 1.00 us, and the model still agrees with the transistors (-0.18% on a CPG peak of 104.3 mV). A slip in how the channel joins its blocks is seen by the transistors alone, so that is the slip aimed at the model's row. These figures and those of the last column come from `signoff sim` of the gain and model benches at tt on patched copies of the working tree of this release. The sign-off runs catch all three.
 
 ## Count rate
 

@@ -1,7 +1,7 @@
-# Settling wave in the mismatch samples of the matching bench
+# Settling wave at the start of each matching transient
 
-With the split of the G error printed beside it, the sum of the four terms followed the shaped G error within 0.05% without mismatch, but missed it by up to 0.13% in mismatch samples at tt.
+The G errors of the matching bench moved by up to 0.14% from sample to sample in a way that the split of the error into its terms did not follow.
 
-Cause: in a mismatch sample each transient starts with a small step of its own at the core outputs. A quiet transient of sample 1 at tt (G = 0.62, no charge) showed vo_c falling by 73 uV in the first 100 ns after the operating point, and 65 uV in sample 2. The shaper turns that into a wave of -113 uV and -44 uV at the pulse's peak time, which the baseline taken before the event does not remove. A tighter tolerance (reltol 1e-5 in the bench) left the figures unchanged, so it is not the operating point's tolerance.
+Cause: each transient starts with a small settling of the core and difference outputs in its first 200 ns after the operating point. In sample 1 at tt, vo_c fell by 73 uV and the difference output by 46 uV. The shaper turns that into a slow wave, which at tt without mismatch is -50 uV at the pulse's peak time and drifts by about -45 uV across the quiet window (0.2 to 0.9 us), so the baseline taken there is off as well. A tighter tolerance (reltol 1e-5 in the bench) left the figures unchanged, so it is not the operating point's tolerance. A pulse run and a run with the same switches and no charge agree to better than 0.01 uV up to the event, so the wave belongs to the start of the transient and not to the pulse.
 
-Fix: every pulse run of the matching bench has a quiet twin with the same switches and no charge, whose shaped output is subtracted before the excursions are measured. The bench has eleven transients in place of six (34 s of CPU a sample at tt, against about 23 s). In the same two samples at tt the sum now follows the G error within 0.044% (`signoff sim` of the matching bench with `--samples 2`), and the G errors moved by up to 0.14%.
+Fix: every pulse run of the matching bench has a quiet twin with the same switches and no charge, whose shaped output is subtracted before the excursions are measured. The bench runs eleven transients in place of six, about 34 s of CPU a sample at tt against 23 s. At tt without mismatch the G error at 0.62 moved from -0.10% to -0.16% (`signoff sim` of the matching bench, `--samples 0`), and the sign-off run's 3-sigma bounds of the G errors and the residual moved by up to 0.11%.
