@@ -40,7 +40,7 @@ Change G and the test enables only while tp rests at 0 V, so that the switching 
 
 ENC is estimated from a `.noise` run of the whole channel with the sensor model (both grids' 22 MOhm bias resistors and 6 nA of bulk current with its shot noise), integrated from 10 Hz to 100 MHz at the shaper output and divided by the shaped peak of one electron. Each phase margin is the smallest over the loops of its amplifiers at G = 1 and G = 0.
 
-The ENC at G = 0 splits by source as below at tt (`make noise-split`, which runs the noise bench's G = 0 case with every device's noise kept and integrates each group as the ENC is integrated). In the extracted core each device is placed in its group by the nets it touches: a device on a net of the non-collecting chain belongs to that chain, an nfet with its gate on in_c is an input segment, and a pfet with its gate on irst_c is the reset or its replica.
+The ENC at G = 0 splits by source as below at tt (`make noise-split` on the working tree of this release, which runs the noise bench's G = 0 case with every device's noise kept and integrates each group as the ENC is integrated). In the extracted core each device is placed in its group by the nets it touches: a device on a net of the non-collecting chain belongs to that chain, an nfet with its gate on in_c is an input segment, and a pfet with its gate on irst_c is the reset or its replica.
 
 | Source | ENC (e- rms) | Share of the variance |
 |---|---|---|
@@ -74,7 +74,7 @@ Twenty fixed-seed mismatch samples at each corner. The rows are judged at the me
 | Trigger at baseline + 35 mV, margin below the trip point for 2 fC (mV) | 14.7 | 16.7 | 12.8 | 0 or more |
 | Trigger input offset, sigma (mV) | 1.55 | 1.56 | 1.54 | |
 
-The step difference comes from the sign-off run of signoff/csa_pair.toml, whose bench holds the extracted core alone. Bench currents at the levels that the bias cell delivers at tt, each with the bias cell's output resistance at that pin, feed its bias pins, and res_high_po strings equal to the difference network's input at G = 1 load its outputs. G is measured through the test capacitors, from the shaped peaks of 27 fC injected into each chain in turn. Each pulse run has a quiet twin with the same switches and no charge, whose shaped output is subtracted, because every mismatch sample starts its transient with a small settling wave of its own.
+The step difference comes from the sign-off run of signoff/csa_pair.toml, whose bench holds the extracted core alone. Bench currents at the levels that the bias cell delivers at tt, each with the bias cell's output resistance at that pin, feed its bias pins, and res_high_po strings equal to the difference network's input at G = 1 load its outputs. G is measured through the test capacitors, from the shaped peaks of 27 fC injected into each chain in turn. Each pulse run has a quiet twin with the same switches and no charge, whose shaped output is subtracted, because every transient starts with a small settling wave of its own, about 0.05 mV at the shaped peak.
 
 Without mismatch, at tt, the residual is 0.08% on the extracted core (`signoff sim` of the matching bench with `--samples 0`). On the schematic it was 0.49% while the difference network's feedback switches sat at the amplifier's inverting input, with a 2.67 mV spike at the difference output while both charge amplifiers rose together. With the switches at the output end of their strings it fell to 0.13% and the spike to 0.42 mV (the same bench on the schematic before and after the change).
 
@@ -108,7 +108,7 @@ Each cell gives the mean and 3 sigma over the 20 samples of the sign-off run at 
 | 0.51 | G error (%) | +0.040 ± 0.469 | -0.040 ± 0.479 | +0.039 ± 0.470 |
 | 0.51 | G error less the sum, largest (%) | -0.084 | -0.082 | -0.116 |
 
-The spread comes from the capacitor and resistor ratios, and the sum follows the G error within 0.12% in every sample. Without mismatch at tt, the difference output's own steps at the peak time give exactly the sum (-0.109% at 0.62), while the shaped pulses give -0.164%. The rest, about -0.06%, is the shaper's view of the two paths' different settling in the first microsecond, which steps read at one time do not hold.
+The spread comes from the capacitor and resistor ratios, and the sum follows the G error within 0.12% in every sample. Without mismatch at tt, the difference output's own steps at the peak time give exactly the sum (-0.109% at 0.62), while the shaped pulses give -0.164%. The rest, about -0.06%, is not in the difference output's steps, which move by only 0.01% between 1.5 and 6 us. It most likely comes from the first half microsecond after the event, where the two paths settle differently (design review S4) and which the shaped peak weighs while steps read at one time do not.
 
 ## Drawn core
 
