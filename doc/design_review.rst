@@ -171,4 +171,4 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
      - The CI budget priced the channel's runs only, and left out the core's samples, its layout checks, the model bench and the faults.
      - minor
      - The core's bench is one short transient, each model-bench corner is two block sessions and two events, and the faults are aimed at rows without samples.
-     - CI's log and the README's time table: @T7@.
+     - CI's log and the README's time table: a clean clone ran CI in 606 s on 8 cores with 64 min of CPU, about 210 simulations in all (142 channel runs, of which 120 are matching and trigger samples, 6 fault reruns, and 60 chain-match runs). By CPU time a 2-core machine would take about 35 minutes, which was not run.

@@ -74,7 +74,9 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the la
 | Stability bench at tt (twelve loop runs, `signoff sim`) | 62 s |
 | Whole sign-off run of signoff/empra.toml, both circuit faults included | 513 s on 8 cores, 58 min of CPU |
 | Whole sign-off run of signoff/csa_pair.toml (DRC, LVS, extraction, 60 chain-match runs and the layout fault) | 53 s on 8 cores, 3.7 min of CPU |
-| CI from a clean clone (`bash .ci/run`, empty HOME) | @CI@ |
+| CI from a clean clone (`bash .ci/run`, empty HOME, at commit c84972e) | 606 s on 8 cores, 64 min of CPU |
+
+CI runs about 210 simulations: 22 plain channel runs, 120 matching and trigger samples, 6 fault reruns and 60 chain-match runs of the core. By its CPU time it would take about 35 minutes on a 2-core machine, which was not run.
 
 ## Design
 
