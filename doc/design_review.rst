@@ -148,7 +148,7 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
      - A configuration outside signoff/ includes the locked limits and adds the crossing corners, and `make crossings` runs signoff on it. The document copies signoff's own table, and the script's comparison and its tests are gone.
      - `make crossings`, recorded in doc/crossings.md.
    * - T3
-     - Magic extracts a capacitance between each MIM unit's plates that the kit's model already allows for in its widened plate, so the gain on silicon may be about 5% above the extracted reading, near the 9.6 mV/fC limit at ff_hot.
+     - Magic extracts a capacitance between each MIM unit's plates that the kit's model may already hold in its widened plate, so the gain on silicon may be about 5% above the extracted reading, near the 9.6 mV/fC limit at ff_hot.
      - minor
      - A recorded run of the gain bench on the extracted core with that plate-to-plate capacitance taken out (`make fringe`). It reads 9.37 mV/fC at ff_hot and 8.24 at tt, against 8.89 and 7.87 on the extracted core, so both readings meet the row and the units stay as they are.
      - `make fringe` at ff_hot and tt, recorded in the datasheet.
