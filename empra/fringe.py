@@ -1,18 +1,18 @@
 # MIM plate-to-plate fringe removal
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from . import spiceout
+from .spiceout import SpiceOutputError
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 FRINGE_F_PER_UM = 0.19e-15
 SOURCE = Path("build/extracted/csa_pair.spice")
 TARGET = Path("build/fringe/csa_pair.spice")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
 
 class FringeError(ValueError):
@@ -20,11 +20,10 @@ class FringeError(ValueError):
 
 
 def value(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise FringeError(f"{where}: cannot read the number {text!r}")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return spiceout.number(text)
+    except SpiceOutputError:
+        raise FringeError(f"{where}: cannot read the number {text!r}") from None
 
 
 def logical_lines(text):

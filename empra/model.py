@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import command, measure, tian
+from . import command, measure, spiceout, tian
 from .spiceout import SpiceOutputError, read_table, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -275,11 +275,10 @@ def sensor_coupling(text):
 
 
 def spice_number(word):
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
-    if not found:
-        raise ModelError(f"{word} is not a SPICE number")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, None: 1}
-    return float(found[1]) * scale[found[2]]
+    try:
+        return spiceout.number(word)
+    except SpiceOutputError as error:
+        raise ModelError(str(error)) from None
 
 
 # decks and runs

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, tian
 from .measure import ELECTRON
 from .post import LOG, height, shaped
 from .spiceout import SpiceOutputError, read_values
@@ -96,14 +96,8 @@ def read_raw(path):
 
 
 def logical_lines(text):
-    """Lines with continuations joined and each quoted or braced expression made one word."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "0", line)) for line in lines]
+    """Cards with each quoted or braced expression made one word."""
+    return [re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "0", line)) for line in tian.cards(text)]
 
 
 def parse_netlist(texts):

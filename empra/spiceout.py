@@ -1,13 +1,26 @@
 # ngspice table reader
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
 class SpiceOutputError(ValueError):
     pass
+
+
+def number(word):
+    """A SPICE number with its scale suffix (22meg, 14p, 1.6e-13)."""
+    found = NUMBER.fullmatch(word.lower())
+    if not found:
+        raise SpiceOutputError(f"{word} is not a SPICE number")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
 
 
 def read_table(path, names, min_rows=3):

@@ -30,15 +30,15 @@ class Probed:
     moved: list
 
 
-def _cards(text):
+def cards(text):
     """The netlist's lines with continuations joined."""
-    cards = []
+    joined = []
     for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
         else:
-            cards.append(line)
-    return cards
+            joined.append(line)
+    return joined
 
 
 def expand(text, folder, seen=()):
@@ -88,7 +88,7 @@ def _matches(node, patterns):
 def elements(netlist, cell):
     """Every element in the subcircuit cell, nodes in lower case (None where the card does not say)."""
     found, inside = [], False
-    for card in _cards(netlist):
+    for card in cards(netlist):
         words = card.split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1:
@@ -112,9 +112,9 @@ def insert(netlist, cell, net, feedback):
     """
     net, far = net.lower(), net.lower() + PROBE_SIDE
     patterns = [pattern.lower() for pattern in feedback]
-    cards, inside, found, ports, out = _cards(netlist), False, False, [], []
+    lines, inside, found, ports, out = cards(netlist), False, False, [], []
     moved, nets, left = [], set(), 0
-    for card in cards:
+    for card in lines:
         words = card.split()
         head = words[0].lower() if words else ""
 
