@@ -675,6 +675,20 @@ def compile_model(folder):
     return output
 
 
+def prepare(folder):
+    """Compile the model into folder and load it into every deck run there."""
+    osdi = compile_model(folder)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\nosdi {osdi.name}\n")
+    return osdi
+
+
+def fit(folder, header, netlist, vdd):
+    """Block runs and fits at one corner: (charge amplifier fits, chain fits, model card without g)."""
+    csa = fit_csa(folder, header, netlist, vdd)
+    chain = fit_chain(folder, header, netlist, vdd, csa)
+    return csa, chain, parameters(csa, chain, vdd)
+
+
 def main():
     try:
         folder, netlist, header, vdd, temperature = command.environment()
@@ -687,13 +701,10 @@ def main():
                 raise ModelError(f"{path} does not exist")
 
         # compile the model, and load it into every deck of this folder
-        osdi = compile_model(folder)
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\nosdi {osdi.name}\n")
+        prepare(folder)
 
         # block runs and fits
-        csa = fit_csa(folder, header, netlist, vdd)
-        chain = fit_chain(folder, header, netlist, vdd, csa)
-        card = parameters(csa, chain, vdd)
+        csa, chain, card = fit(folder, header, netlist, vdd)
         report(card, csa, chain, temperature)
         gain_split(card, csa)
 
