@@ -13,7 +13,7 @@ CONFIG := signoff/empra.toml
 RECORDS := benches/records.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split
+.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split gsweep
 
 all: netlists layout
 
@@ -74,6 +74,10 @@ overload: deps netlists layout
 # ENC at G = 0 split by noise source
 noise-split: deps netlists layout
 	signoff sim $(RECORDS) noise_split --corner $(CORNER) --samples 0 --out build/noise-split
+
+# G of the narrowest 662 keV line at each mu*tau, into doc/gsweep.md and doc/gsweep.png
+gsweep: deps netlists layout
+	signoff sim $(RECORDS) gsweep --corner $(CORNER) --samples 0 --out build/gsweep
 
 # gain at ff_hot without the MIM plate-to-plate fringe, outside CI
 FRINGE := build/fringe/csa_pair.spice
