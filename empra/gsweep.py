@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import signal
 import subprocess
 import sys
@@ -366,35 +367,48 @@ def plot(results, table, path):
 
 
 def markdown(summary, encs, fit, checks, timing, fine, corner):
-    rows = ["<!-- written by `make gsweep` (python3 -m empra.gsweep); do not edit by hand -->", "",
+    rows = [f"<!-- written by `{COMMAND}` (python3 -m empra.gsweep) from its run at {corner}; do not edit by hand -->", "",
             "# G sweep at 662 keV", "",
-            f"Run by `{COMMAND}` at {corner} with the model fitted at that corner and ENC from the transistors. "
-            f"Widths hold the ENC and the Fano term, and every line is scaled so that its centroid lies at 662 keV. "
-            f"The best G is the narrowest line with at least {LEAST_INSIDE:.0%} of its events inside its FWHM.", ""]
+            f"These figures come from `{COMMAND}` at {corner}. The model is fitted to the transistors at that corner, and the ENC is "
+            "measured on the transistors at each code. Each line holds the shaped peaks of events uniform in depth, blurred by the ENC "
+            "and the Fano term, and is scaled so that the mean inside its FWHM lies at 662 keV. The best G is the narrowest line with "
+            f"at least {LEAST_INSIDE:.0%} of its events inside its FWHM, and the narrowest line of all is given beside it.", ""]
     if not fine:
-        rows += ["The fine codes (gf) are not yet available in the fixture, so the columns with gf are empty.", ""]
+        rows += ["The fixture has no fine control (gf) yet, so the best code with gf is not available.", ""]
+    rows += ["![FWHM against G](gsweep.png)", "",
+             f"FWHM against G at near field {cpg.NEAR_FIELD:g} (`{COMMAND}` at {corner}). Dots mark the codes, and dotted lines hold "
+             f"less than {LEAST_INSIDE:.0%} of their events inside the FWHM.", ""]
     for delta, cases in summary.items():
         rows += [f"## Near field {delta:g}", "",
-                 "| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Best code | Code FWHM (keV) | Lost to the step (keV) | Best code with gf | FWHM with gf (keV) | Noise-only FWHM (keV) | Electronic share | Narrowest G | Its inside |",
+                 "| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Narrowest G | Its inside | Best code (G) | Code FWHM (keV) | Lost to the step (keV) | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |",
                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for mu_tau, case in cases.items():
             fine_code = case.get("fine_code")
             rows.append("| " + " | ".join([
-                f"{mu_tau:g}", f"{case['optimum']:.2f}", f"{case['gain']:.2f}", f"{case['fwhm']:.1f}", f"{case['fwhm'] / 6.62:.2f}",
-                f"{case['inside']:.0%}", f"{case['code']} ({case['code_gain']:g})", f"{case['code_fwhm']:.1f}", f"{case['code_fwhm'] - case['fwhm']:.1f}",
-                f"{fine_code} ({case['fine_gain']:g})" if fine_code else "n/a",
-                f"{case['fine_fwhm']:.1f}" if fine_code else "n/a",
-                f"{case['noise_fwhm']:.1f}", f"{case['share']:.0%}", f"{case['narrowest']:.2f}", f"{case['narrowest_inside']:.0%}"]) + " |")
+                f"{mu_tau:g}", f"{case['optimum']:.2f}", f"{case['gain']:.2f}", f"{case['fwhm']:.1f}", f"{case['fwhm'] / cpg.ENERGY_KEV * 100:.2f}",
+                f"{case['inside']:.0%}", f"{case['narrowest']:.2f}", f"{case['narrowest_inside']:.0%}",
+                f"{case['code']} ({case['code_gain']:g})", f"{case['code_fwhm']:.1f}", f"{case['code_fwhm'] - case['fwhm']:.1f}",
+                f"{fine_code} ({case['fine_gain']:g})" if fine_code else "not available",
+                f"{case['fine_fwhm']:.1f}" if fine_code else "",
+                f"{case['noise_fwhm']:.1f}", f"{case['share']:.0%}"]) + " |")
         rows.append("")
-    rows += ["The electronic share is (noise-only FWHM / FWHM) squared, the share of the line's width in quadrature.", "",
+    rows += ["The first-order G is (lambda/T - 1)/(lambda/T + 1). The noise-only FWHM is that of the ENC alone at the best G, "
+             "and the electronic share is its square over the square of the FWHM.", "",
              "## ENC at the codes", "", "| Code | G | ENC (e- rms) |", "|---|---|---|"]
     rows += [f"| {name} | {gain:g} | {value:.0f} |" for name, gain, value in encs]
-    rows += ["", f"Between the codes ENC² = {fit[2]:.4g} + {fit[1]:.4g}·G + {fit[0]:.4g}·G² (e-²), fitted by least squares.", "",
-             f"## Transistor check", "",
-             f"Depths at mu*tau = {CHECK_MU_TAU:g} cm2/V and near field {cpg.NEAR_FIELD:g}, at code {checks['code']}.", "",
+    rows += ["", f"Between the codes, ENC² = {fit[2]:.4g} + {fit[1]:.4g}·G + {fit[0]:.4g}·G² in e-², fitted by least squares "
+             f"(worst residual {checks['residual']:.1f} e-).", "",
+             "## Transistor check", "",
+             f"Events at mu*tau = {CHECK_MU_TAU:g} cm2/V and near field {cpg.NEAR_FIELD:g}, at code {checks['code']}, "
+             "on the transistors and on the model.", "",
              "| Depth | Transistors (mV) | Model (mV) | Error (%) |", "|---|---|---|---|"]
     rows += [f"| {depth:g} | {top * 1e3:.2f} | {fitted * 1e3:.2f} | {(fitted / top - 1) * 100:+.2f} |" for depth, top, fitted in checks["rows"]]
-    rows += ["", f"A model event took {timing['model'] * 1e3:.0f} ms of CPU and a transistor event {timing['transistors']:.1f} s.", ""]
+    rows += ["", "## Cost", "",
+             "| Measurement | Value |", "|---|---|",
+             f"| CPU time of a model event | {timing['model'] * 1e3:.0f} ms |",
+             f"| CPU time of a transistor event | {timing['transistors']:.1f} s |",
+             f"| Wall time of the run | {timing['wall'] / 60:.1f} min, two simulations at a time |",
+             f"| CPU time of the run | {timing['cpu'] / 60:.1f} min |", ""]
     return "\n".join(rows)
 
 
@@ -457,6 +471,12 @@ def summarise(results, table, fine, delta, prefix=""):
     return cases
 
 
+def corner_name(temperature, vdd):
+    """The corner's name as signoff's run folder gives it, or its supply and temperature."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    return folder.name if folder.name else f"{vdd:g} V and {temperature:g} C"
+
+
 def main():
     try:
         folder, netlist, header, vdd, temperature = command.environment()
@@ -464,11 +484,11 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     started = clock.time()
+    corner = corner_name(temperature, vdd)
     try:
         for path in (netlist, header, FIXTURE, SENSOR):
             if not path.is_file():
                 raise SweepError(f"{path} does not exist")
-        corner = os.environ.get("SIGNOFF_CORNER", "the run's corner")
 
         # code table, with the fine codes where the fixture has them
         table, fine = codes(FIXTURE.read_text())
@@ -569,10 +589,16 @@ def main():
         say("transistor_over_model", timing["transistors"] / timing["model"], 3)
 
         # figure and table
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        timing["cpu"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        timing["wall"] = clock.time() - started
+        say("run_wall_s", timing["wall"], 4)
+        say("run_cpu_s", timing["cpu"], 4)
         plot(results[cpg.NEAR_FIELD], table, PLOT)
-        TABLE.write_text(markdown(summary, noise_rows, fit, {"code": check_code.name, "rows": rows}, timing, fine, corner))
+        checks = {"code": check_code.name, "rows": rows, "residual": residual}
+        TABLE.write_text(markdown(summary, noise_rows, fit, checks, timing, fine, corner))
         print(f"wrote {TABLE}", flush=True)
-        say("wall_s", clock.time() - started, 4)
     except (SweepError, model.ModelError, cpg.LineError, SpiceOutputError, measure.MeasureError, tian.ProbeError,
             ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -58,6 +58,7 @@ Other targets:
 | `make crossings` | Runs signoff on benches/crossings.toml, the locked rows at the three corners and four crossings, and copies its table into [doc/crossings.md](doc/crossings.md). It ends with signoff's own status, which is a failure while the sample rows stand unmeasured there. |
 | `make fringe` | Runs the gain bench at ff_hot on the extracted core without the MIM plate-to-plate capacitance |
 | `make noise-split` | Splits the ENC at G = 0 by source at one corner |
+| `make gsweep` | Finds the G of the narrowest 662 keV line for each electron trapping case, on the model with ENC from the transistors, at one corner, and writes [doc/gsweep.md](doc/gsweep.md) and doc/gsweep.png (about 16 minutes with two simulations at a time) |
 | `make powerup`, `make overload` | Run the recovery benches recorded in [doc/recovery.md](doc/recovery.md) |
 | `make plots` | Redraws the datasheet's plots and the layout picture from the last sign-off run (the picture needs the klayout module, through `PYTHON_EXE`) |
 

@@ -191,6 +191,30 @@ Three slips are planted in copies of the project by the sign-off runs, and each 
 
 The core is simulated from its layout, so its schematic reaches no channel run, and the circuit slip is planted in the shaper. The model follows the blocks, so a slip in a block moves both. With the shaper's input capacitor halved, the model bench reads K = 8.34 against 16.72 at tt, and the stage 1 gain -0.51 against -1.03, while tau1 stays at 1.00 us, and the model still agrees with the transistors (-0.18% on a CPG peak of 104.3 mV). A slip in how the channel joins its blocks is seen by the transistors alone, so that is the slip aimed at the model's row. These figures and those of the last column come from `signoff sim` of the gain and model benches at tt on patched copies of the working tree of this release. The sign-off runs catch all three.
 
+## Choosing G
+
+The G that gives the narrowest 662 keV line depends on how far the electrons drift before they are trapped. `make gsweep` finds it for four trapping cases, on the model fitted at one corner, with the noise taken from the transistors. [gsweep.md](gsweep.md) holds the figures of its last run and the plot of the FWHM against G.
+
+The sensor is the CPG crystal that the specification's sensor model stands for. Depth z runs from the cathode (0) to the anode grids (1). The collecting and non-collecting grids have the weighting potentials phi_c = z/2 + w/2 and phi_nc = z/2 - w/2, with w = exp(-(1 - z)/delta) in the grids' near field. Each carrier induces q(t)·v·dphi/dz on each grid while it drifts and decays with its trapping time, the electrons toward the anode and the holes toward the cathode.
+
+| Quantity | Value |
+|---|---|
+| Thickness, bias | 7 mm, 1000 V |
+| Electrons | mu = 1225 cm²/Vs (400 ns across the crystal), mu·tau = 3e-3, 6e-3, 1e-2 and 3e-2 cm²/V |
+| Holes | mu = 100 cm²/Vs, mu·tau = 5e-5 cm²/V |
+| Near field delta | 0.02 of the thickness, and 0.07 as a sensitivity case |
+| Events | 662 keV, single-site, 142,700 pairs, uniform in depth, Fano factor 0.1 |
+
+Each depth's event becomes two PWL currents out of grid_c and grid_nc. They are sampled every 2 ns, every 1/40 of delta along the path inside the near field, and with a 40 ps ramp at each carrier's start and arrival, so that the electrons' last 10 ns at the anode are resolved. The run checks that the charge which ngspice integrates from each PWL matches the PWL's own within 0.2%, and that the PWL matches the closed-form charge of its carriers within 0.1% of the event.
+
+One deck at each depth holds a sensor and a model instance for every pair of mu·tau and G, all driven by that depth's currents through current-controlled copies. G runs from 0 to 1 in steps of 0.02 and takes the eight codes as well. The depths are every 0.025 of the thickness, and every 0.005 over the last 0.05 before the anode, 49 in all. The shaped peak of each event is read above its baseline, and a pulse still above 30% of its peak at the end of the run is refused.
+
+The ENC at each code is measured on the transistors by the noise bench's method, a 27 fC pulse on grid_c for the signal and `.noise` at the shaper output. Between the codes, ENC² is fitted as a quadratic in G with a linear term, because each input's series noise also drives the other grid through the 14 pF. The ENC is charge on grid_c alone, so it is turned into volts at each G with the model's own single-grid gain.
+
+The line is formed from 20,001 events uniform in depth, whose peaks are interpolated linearly between the simulated depths. It is blurred by a Gaussian that holds the ENC and the Fano term, and is scaled so that its mean inside its FWHM lies at 662 keV. The FWHM is read between the half-maximum crossings nearest the maximum, each interpolated between samples. At strong trapping a low G gives a narrow peak of near-cathode events on a broad continuum, which a width alone would choose. So the run also gives the share of events inside the FWHM, and the best G is the narrowest line that holds at least half of them (a Gaussian holds 76%).
+
+Five depths at mu·tau = 6e-3 cm²/V are also run on the transistors at the best code, and their shaped peaks are set against the model's, which should agree within 1%. The fine control gf is used when the bench fixture sets g_f0 to g_f3. Until then, the run says plainly that the best code with gf is not available.
+
 ## Count rate
 
 The reset returns each amplifier's output at a fixed current I0, so the mean electron current into a grid must stay below I0. With the lowest I0 of the corners (88 pA at ss_cold), that is about 3.2 kcps of 27 fC events, or 0.9 kcps of 100 fC events. Above that rate the amplifier walks to its rail.
