@@ -44,7 +44,8 @@ LEAST_INSIDE = 0.5
 WORKERS = 2
 TIMEOUT = 1800
 
-# the PWL's charge as ngspice integrated it, against the carriers' own
+# The charge that ngspice integrates from a PWL must match the PWL's own within this share
+# of that charge, or of 5% of the event where a grid takes less.
 CHARGE_TOLERANCE = 2e-3
 # a shaped pulse must have fallen below this share of its peak by the end of the run
 TAIL_SHARE = 0.3
@@ -171,7 +172,7 @@ def model_deck(title, card, vdd, temperature, gains, events):
     return "\n".join(lines), instances, charges
 
 
-def test_event():
+def single_grid_event():
     """A 27 fC charge on grid_c alone over 100 ns, as in the noise bench."""
     ramp = 5e-9
     level = TEST_CHARGE / (TEST_WIDTH - ramp)
@@ -372,7 +373,8 @@ def markdown(summary, encs, fit, checks, timing, fine, corner):
             f"These figures come from `{COMMAND}` at {corner}. The model is fitted to the transistors at that corner, and the ENC is "
             "measured on the transistors at each code. Each line holds the shaped peaks of events uniform in depth, blurred by the ENC "
             "and the Fano term, and is scaled so that the mean inside its FWHM lies at 662 keV. The best G is the narrowest line with "
-            f"at least {LEAST_INSIDE:.0%} of its events inside its FWHM, and the narrowest line of all is given beside it.", ""]
+            f"at least {LEAST_INSIDE:.0%} of its events inside its FWHM. Among the codes, the narrowest line without that rule "
+            "is given too, with its width and share.", ""]
     if not fine:
         rows += ["The fixture has no fine control (gf) yet, so the best code with gf is not available.", ""]
     rows += ["![FWHM against G](gsweep.png)", "",
@@ -380,14 +382,15 @@ def markdown(summary, encs, fit, checks, timing, fine, corner):
              f"less than {LEAST_INSIDE:.0%} of their events inside the FWHM.", ""]
     for delta, cases in summary.items():
         rows += [f"## Near field {delta:g}", "",
-                 "| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Narrowest G | Its inside | Best code (G) | Code FWHM (keV) | Lost to the step (keV) | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |",
-                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                 "| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Best code (G) | Its FWHM (keV) | Lost to the step (keV) | Narrowest code, inside | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for mu_tau, case in cases.items():
             fine_code = case.get("fine_code")
             rows.append("| " + " | ".join([
                 f"{mu_tau:g}", f"{case['optimum']:.2f}", f"{case['gain']:.2f}", f"{case['fwhm']:.1f}", f"{case['fwhm'] / cpg.ENERGY_KEV * 100:.2f}",
-                f"{case['inside']:.0%}", f"{case['narrowest']:.2f}", f"{case['narrowest_inside']:.0%}",
-                f"{case['code']} ({case['code_gain']:g})", f"{case['code_fwhm']:.1f}", f"{case['code_fwhm'] - case['fwhm']:.1f}",
+                f"{case['inside']:.0%}", f"{case['code']} ({case['code_gain']:g})", f"{case['code_fwhm']:.1f}",
+                f"{case['code_fwhm'] - case['fwhm']:.1f}",
+                f"{case['narrowest_code_name']}, {case['narrowest_code_fwhm']:.1f} keV, {case['narrowest_code_inside']:.0%}",
                 f"{fine_code} ({case['fine_gain']:g})" if fine_code else "not available",
                 f"{case['fine_fwhm']:.1f}" if fine_code else "",
                 f"{case['noise_fwhm']:.1f}", f"{case['share']:.0%}"]) + " |")
@@ -435,6 +438,8 @@ def summarise(results, table, fine, delta, prefix=""):
         if gain is None:
             raise SweepError(f"near field {delta:g}, mu*tau {mu_tau:g}: no G holds half of its events inside the FWHM")
         narrowest = min(SWEEP, key=lambda value: lines[value][0].fwhm)
+        coarse_gains = [code.gain for code in table if not code.fine]
+        narrowest_code = min(coarse_gains, key=lambda value: lines[value][0].fwhm)
         coarse = best(lines, [code.gain for code in table if not code.fine])
         if coarse is None:
             raise SweepError(f"near field {delta:g}, mu*tau {mu_tau:g}: no code holds half of its events inside the FWHM")
@@ -442,7 +447,9 @@ def summarise(results, table, fine, delta, prefix=""):
         case = {"optimum": optimum, "gain": gain, "fwhm": chosen.fwhm, "inside": chosen.inside, "noise_fwhm": noise_fwhm,
                 "share": (noise_fwhm / chosen.fwhm) ** 2, "narrowest": narrowest, "narrowest_inside": lines[narrowest][0].inside,
                 "code": next(code.name for code in table if not code.fine and code.gain == coarse), "code_gain": coarse,
-                "code_fwhm": lines[coarse][0].fwhm}
+                "code_fwhm": lines[coarse][0].fwhm, "narrowest_code": narrowest_code,
+                "narrowest_code_name": next(code.name for code in table if not code.fine and code.gain == narrowest_code),
+                "narrowest_code_fwhm": lines[narrowest_code][0].fwhm, "narrowest_code_inside": lines[narrowest_code][0].inside}
         say(f"{name}_first_order_g", optimum, 3)
         say(f"{name}_best_g", gain, 3)
         say(f"{name}_best_fwhm_kev", chosen.fwhm, 4)
@@ -454,6 +461,9 @@ def summarise(results, table, fine, delta, prefix=""):
         say(f"{name}_code_g", coarse, 3)
         say(f"{name}_code_fwhm_kev", case["code_fwhm"], 4)
         say(f"{name}_code_loss_kev", case["code_fwhm"] - chosen.fwhm, 3)
+        say(f"{name}_narrowest_code_g", narrowest_code, 3)
+        say(f"{name}_narrowest_code_fwhm_kev", case["narrowest_code_fwhm"], 4)
+        say(f"{name}_narrowest_code_inside_pct", case["narrowest_code_inside"] * 100, 3)
         if fine:
             with_fine = best(lines, [code.gain for code in table])
             code = next(code for code in table if code.gain == with_fine)
@@ -507,7 +517,7 @@ def main():
         jobs = {}
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs["noise"] = pool.submit(simulate, folder, "noise", noise_deck(header, netlist, measured))
-            time, current_c, current_nc = test_event()
+            time, current_c, current_nc = single_grid_event()
             single_text, single_instances, single_charges = model_deck(
                 "EMPRA G sweep on the model, 27 fC on grid_c", card, vdd, temperature, gains, [("s", time, current_c, current_nc)])
             jobs["single"] = pool.submit(simulate, folder, "single", single_text)
@@ -562,6 +572,14 @@ def main():
             print(f"lines at near field {delta:g}", flush=True)
             results[delta] = analyse(peaks[delta], single, encs, fit, table, delta)
             summary[delta] = summarise(results[delta], table, fine, delta, "" if delta == cpg.NEAR_FIELD else "wide_")
+
+        # every line, for plots of the run
+        with open(folder / "lines.csv", "w") as stream:
+            stream.write("near_field,mu_tau,g,fwhm_kev,inside,noise_fwhm_kev\n")
+            for delta, cases in results.items():
+                for mu_tau, lines in cases.items():
+                    for gain, (found, noise_fwhm) in lines.items():
+                        stream.write(f"{delta:g},{mu_tau:g},{gain:g},{found.fwhm:.4f},{found.inside:.4f},{noise_fwhm:.4f}\n")
 
         # chosen code on the transistors
         chosen = summary[cpg.NEAR_FIELD][CHECK_MU_TAU]["fine_code" if fine else "code"]

@@ -215,6 +215,8 @@ The line is formed from 20,001 events uniform in depth, whose peaks are interpol
 
 Five depths at mu·tau = 6e-3 cm²/V are also run on the transistors at the best code, and their shaped peaks are set against the model's, which should agree within 1%. The fine control gf is used when the bench fixture sets g_f0 to g_f3. Until then, the run says plainly that the best code with gf is not available.
 
+In the run recorded in gsweep.md, the best G at each mu·tau lies within 0.02 of the first-order figure (lambda/T - 1)/(lambda/T + 1), and the ENC makes most of the width. At mu·tau = 6e-3 cm²/V the best G and its width are close to the 16 keV FWHM at G near 0.86 measured in "A front-end ASIC for co-planar grid sensors" (section IV). The eight codes lose most at strong trapping, where no code lies near the best G. There the narrowest code is 000, a peak of near-cathode events that holds only about a sixth of the events inside its FWHM, which the rule above sets aside.
+
 ## Count rate
 
 The reset returns each amplifier's output at a fixed current I0, so the mean electron current into a grid must stay below I0. With the lowest I0 of the corners (88 pA at ss_cold), that is about 3.2 kcps of 27 fC events, or 0.9 kcps of 100 fC events. Above that rate the amplifier walks to its rail.

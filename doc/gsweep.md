@@ -2,7 +2,7 @@
 
 # G sweep at 662 keV
 
-These figures come from `make gsweep` at tt. The model is fitted to the transistors at that corner, and the ENC is measured on the transistors at each code. Each line holds the shaped peaks of events uniform in depth, blurred by the ENC and the Fano term, and is scaled so that the mean inside its FWHM lies at 662 keV. The best G is the narrowest line with at least 50% of its events inside its FWHM, and the narrowest line of all is given beside it.
+These figures come from `make gsweep` at tt. The model is fitted to the transistors at that corner, and the ENC is measured on the transistors at each code. Each line holds the shaped peaks of events uniform in depth, blurred by the ENC and the Fano term, and is scaled so that the mean inside its FWHM lies at 662 keV. The best G is the narrowest line with at least 50% of its events inside its FWHM. Among the codes, the narrowest line without that rule is given too, with its width and share.
 
 The fixture has no fine control (gf) yet, so the best code with gf is not available.
 
@@ -12,21 +12,21 @@ FWHM against G at near field 0.02 (`make gsweep` at tt). Dots mark the codes, an
 
 ## Near field 0.02
 
-| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Narrowest G | Its inside | Best code (G) | Code FWHM (keV) | Lost to the step (keV) | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.003 | 0.72 | 0.72 | 15.5 | 2.34 | 73% | 0.72 | 73% | 110 (0.618) | 34.8 | 19.3 | not available |  | 14.7 | 89% |
-| 0.006 | 0.85 | 0.86 | 15.2 | 2.29 | 73% | 0.86 | 73% | 101 (0.891) | 17.7 | 2.6 | not available |  | 14.6 | 93% |
-| 0.01 | 0.91 | 0.90 | 15.1 | 2.28 | 72% | 0.90 | 72% | 101 (0.891) | 15.5 | 0.4 | not available |  | 14.5 | 93% |
-| 0.03 | 0.97 | 0.98 | 14.9 | 2.26 | 73% | 0.98 | 73% | 111 (1) | 16.0 | 1.0 | not available |  | 14.6 | 95% |
+| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Best code (G) | Its FWHM (keV) | Lost to the step (keV) | Narrowest code, inside | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.003 | 0.72 | 0.72 | 15.5 | 2.34 | 73% | 110 (0.618) | 34.8 | 19.3 | 000, 18.9 keV, 15% | not available |  | 14.7 | 89% |
+| 0.006 | 0.85 | 0.86 | 15.2 | 2.29 | 73% | 101 (0.891) | 17.7 | 2.6 | 101, 17.7 keV, 74% | not available |  | 14.6 | 93% |
+| 0.01 | 0.91 | 0.90 | 15.1 | 2.28 | 72% | 101 (0.891) | 15.5 | 0.4 | 101, 15.5 keV, 72% | not available |  | 14.5 | 93% |
+| 0.03 | 0.97 | 0.98 | 14.9 | 2.26 | 73% | 111 (1) | 16.0 | 1.0 | 111, 16.0 keV, 73% | not available |  | 14.6 | 95% |
 
 ## Near field 0.07
 
-| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Narrowest G | Its inside | Best code (G) | Code FWHM (keV) | Lost to the step (keV) | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.003 | 0.72 | 0.72 | 16.3 | 2.47 | 60% | 0.72 | 60% | 110 (0.618) | 24.9 | 8.5 | not available |  | 14.6 | 79% |
-| 0.006 | 0.85 | 0.86 | 15.8 | 2.38 | 61% | 0.86 | 61% | 101 (0.891) | 16.8 | 1.1 | not available |  | 14.6 | 85% |
-| 0.01 | 0.91 | 0.92 | 15.6 | 2.36 | 61% | 0.92 | 61% | 101 (0.891) | 16.2 | 0.5 | not available |  | 14.6 | 87% |
-| 0.03 | 0.97 | 0.98 | 15.5 | 2.35 | 61% | 0.98 | 61% | 111 (1) | 15.8 | 0.3 | not available |  | 14.6 | 89% |
+| mu*tau (cm2/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Inside | Best code (G) | Its FWHM (keV) | Lost to the step (keV) | Narrowest code, inside | Best code with gf (G) | Its FWHM (keV) | Noise-only FWHM (keV) | Electronic share |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.003 | 0.72 | 0.72 | 16.3 | 2.47 | 60% | 110 (0.618) | 24.9 | 8.5 | 000, 18.8 keV, 15% | not available |  | 14.6 | 79% |
+| 0.006 | 0.85 | 0.86 | 15.8 | 2.38 | 61% | 101 (0.891) | 16.8 | 1.1 | 101, 16.8 keV, 63% | not available |  | 14.6 | 85% |
+| 0.01 | 0.91 | 0.92 | 15.6 | 2.36 | 61% | 101 (0.891) | 16.2 | 0.5 | 101, 16.2 keV, 59% | not available |  | 14.6 | 87% |
+| 0.03 | 0.97 | 0.98 | 15.5 | 2.35 | 61% | 111 (1) | 15.8 | 0.3 | 111, 15.8 keV, 62% | not available |  | 14.6 | 89% |
 
 The first-order G is (lambda/T - 1)/(lambda/T + 1). The noise-only FWHM is that of the ENC alone at the best G, and the electronic share is its square over the square of the FWHM.
 
@@ -61,7 +61,7 @@ Events at mu*tau = 0.006 cm2/V and near field 0.02, at code 101, on the transist
 
 | Measurement | Value |
 |---|---|
-| CPU time of a model event | 43 ms |
-| CPU time of a transistor event | 42.4 s |
-| Wall time of the run | 13.6 min, two simulations at a time |
-| CPU time of the run | 23.6 min |
+| CPU time of a model event | 44 ms |
+| CPU time of a transistor event | 34.9 s |
+| Wall time of the run | 13.0 min, two simulations at a time |
+| CPU time of the run | 23.0 min |
