@@ -33,8 +33,19 @@ SLEW_WINDOW = (5e-6, 35e-6)
 STEP_VOLTS = 0.05
 PROBE_VOLTS = 0.01
 STAGE1_EDGE = 0.4e-6
-SETTINGS = {"g1": (1, 1, 1), "g062": (1, 1, 0), "g051": (1, 0, 0), "g0": (0, 0, 0)}
-NOMINAL_G = {"g1": 1.0, "g062": 0.62, "g051": 0.51, "g0": 0.0}
+# the eight codes ga gb gc, whose branches carry 0.509, 0.109 and 0.382 of the network
+SETTINGS = {"000": (0, 0, 0), "010": (0, 1, 0), "001": (0, 0, 1), "011": (0, 1, 1),
+            "100": (1, 0, 0), "110": (1, 1, 0), "101": (1, 0, 1), "111": (1, 1, 1)}
+BRANCHES = (0.509, 0.109, 0.382)
+NOMINAL_G = {code: sum(share * pin for share, pin in zip(BRANCHES, pins)) for code, pins in SETTINGS.items()}
+# the specification's two settings, split against its own nominal values
+SPLIT = {"g062": ("110", 0.62), "g051": ("100", 0.51)}
+# Share of diff fed back to the difference amplifier's inverting input, the same at every code.
+FEEDBACK = 0.5
+TRIGGER_STEPS = (0.011, 0.016)
+# the trigger's first stage, input-referred: the level at which it limits, and a fit's starting point
+V_CLAMP = 1e-3
+TRIGGER_RESIDUAL = 10e-9
 
 # fit bounds: relative rms residual of a fitted waveform, iterations of a search
 SHAPER_RESIDUAL = 0.01
@@ -208,6 +219,77 @@ def fit_decay(time, value, start, floor=0.05):
     return -1 / slope, rms
 
 
+def path_skew(time, core_c, core_nc, difference, gain_c, gain_nc, tau):
+    """(skew, static) of the difference stage's paths from a step of both cores, all from rest.
+
+    The difference is gain_c L(core_c, tau) - gain_nc L(core_nc, tau + skew) + static L(core_nc, tau),
+    with L a one-pole lag, solved to first order in skew and static by least squares."""
+    time, core_c, core_nc, difference = (np.asarray(array, float) for array in (time, core_c, core_nc, difference))
+    scale = float(np.max(np.abs(core_c)))
+    if not scale > 0:
+        raise ModelError("the cores do not step, so the paths cannot be told apart")
+    nudge = 0.01 * tau
+    lag_nc = lowpass(time, core_nc, tau)
+    slope_nc = (lowpass(time, core_nc, tau + nudge) - lowpass(time, core_nc, tau - nudge)) / (2 * nudge)
+    rest = difference - gain_c * lowpass(time, core_c, tau) + gain_nc * lag_nc
+    columns = np.column_stack([-gain_nc * slope_nc, lag_nc])
+    (skew, static), *_ = np.linalg.lstsq(columns, rest, rcond=None)
+    if not abs(skew) < tau:
+        raise ModelError(f"the paths' skew of {skew * 1e9:.3g} ns is not small against their pole of {tau * 1e9:.3g} ns")
+    return float(skew), float(static)
+
+
+def clamped_integral(time, drive, tau, clamp):
+    """tau dy/dt = drive - |drive| y / clamp from y at its rest, solved exactly for a drive held over each step."""
+    output = np.empty(len(time))
+    output[0] = math.copysign(clamp, drive[0]) if drive[0] else 0.0
+    for index in range(1, len(time)):
+        push = drive[index - 1]
+        if push == 0:
+            output[index] = output[index - 1]
+            continue
+        rate = abs(push) / (clamp * tau)
+        settled = math.copysign(clamp, push)
+        output[index] = settled + (output[index - 1] - settled) * math.exp(-rate * (time[index] - time[index - 1]))
+    return output
+
+
+def comparator(time, overdrive, vdd, v_s, tau_trig, tau_stage, tau_integrate):
+    """The model's trigger output for an overdrive (shape - vth - v_os) that starts at rest."""
+    overdrive = np.asarray(overdrive, float)
+    lagged = lowpass(time, overdrive, tau_stage, start=overdrive[0])
+    sense = clamped_integral(time, lagged, tau_integrate, V_CLAMP)
+    decision = vdd * (1 + np.tanh(sense / v_s)) / 2
+    return lowpass(time, decision, tau_trig, start=decision[0])
+
+
+def fit_comparator(runs, vdd, v_s, tau_trig, start):
+    """(v_os, tau_stage, tau_integrate, rms error in s) of the trigger, from runs of (time, shape - vth, fire time).
+
+    The slow ramp's trip point holds the comparator's own lag too, so the offset is fitted with it."""
+    grids = []
+    for time, difference, fired in runs:
+        step = max(1e-9, (time[-1] - time[0]) / 6000)
+        grid = np.arange(time[0], time[-1], step)
+        grids.append((grid, np.interp(grid, time, difference), fired))
+
+    def residual(point):
+        offset = point[0] * 1e-3
+        tau_stage, tau_integrate = np.exp(np.clip(point[1:], math.log(1e-12), math.log(1e-4)))
+        errors = []
+        for grid, difference, fired in grids:
+            output = comparator(grid, difference - offset, vdd, v_s, tau_trig, tau_stage, tau_integrate)
+            when = measure.crossing(grid, output, vdd / 2, rising=True, start=grid[0] + (grid[-1] - grid[0]) / 10)
+            errors.append(((when if when is not None else grid[-1] + 1e-6) - fired) / 1e-9)
+        return np.array(errors)
+
+    point, cost, converged = levenberg(residual, [start[0] * 1e3, math.log(start[1]), math.log(start[2])])
+    if not converged:
+        raise ModelError(f"the trigger's timing fit did not converge in {ITERATIONS} iterations")
+    tau_stage, tau_integrate = np.exp(point[1:])
+    return float(point[0] * 1e-3), float(tau_stage), float(tau_integrate), math.sqrt(cost / len(runs)) * 1e-9
+
+
 def step_height(time, value, start=EVENT, window=(0.5e-6, 1.9e-6)):
     """Step above the level before start, a line through the settled part taken back to the charge's centroid."""
     level = measure.baseline(time, value, *QUIET)
@@ -241,23 +323,8 @@ def reset_current(slope, height, capacitance, tau_r):
     raise ModelError("the reset current search did not close in")
 
 
-def sensor_capacitance(text):
-    """Capacitance that the sensor adds at one input, with the other input a virtual ground."""
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0].lower() in ("cg_c", "cig", "cc_c"):
-            values[words[0].lower()] = spice_number(words[3])
-    missing = {"cg_c", "cig", "cc_c"} - set(values)
-    if missing:
-        raise ModelError(f"the sensor model has no {', '.join(sorted(missing))}")
-    coupling, grid, between = values["cc_c"], values["cg_c"], values["cig"]
-    grid_side = grid + 1 / (1 / between + 1 / coupling)
-    return 1 / (1 / coupling + 1 / grid_side)
-
-
-def sensor_coupling(text):
-    """Charge into one virtual-ground input per volt on the other, through the sensor."""
+def sensor_charges(text, volts_c, volts_nc):
+    """Charge drawn from in_c and in_nc through the sensor with those voltages on the inputs."""
     values = {}
     for line in text.splitlines():
         words = line.split()
@@ -267,11 +334,40 @@ def sensor_coupling(text):
     if missing:
         raise ModelError(f"the sensor model has no {', '.join(sorted(missing))}")
 
-    # solve the two grid nodes with 1 V on in_nc and in_c held at 0
+    # solve the two grid nodes, then the charge on each coupling capacitor
     nodal = np.array([[values["cc_c"] + values["cg_c"] + values["cig"], -values["cig"]],
                       [-values["cig"], values["cc_nc"] + values["cg_nc"] + values["cig"]]])
-    grid_c, _ = np.linalg.solve(nodal, [0.0, values["cc_nc"]])
-    return values["cc_c"] * grid_c
+    grid_c, grid_nc = np.linalg.solve(nodal, [values["cc_c"] * volts_c, values["cc_nc"] * volts_nc])
+    return float(values["cc_c"] * (volts_c - grid_c)), float(values["cc_nc"] * (volts_nc - grid_nc))
+
+
+def sensor_capacitance(text):
+    """Capacitance that the sensor adds at one input, with the other input a virtual ground."""
+    return sensor_charges(text, 1.0, 0.0)[0]
+
+
+def sensor_common_capacitance(text):
+    """Capacitance that the sensor adds at each input when both inputs move together."""
+    return sensor_charges(text, 1.0, 1.0)[0]
+
+
+def sensor_coupling(text):
+    """Charge into one virtual-ground input per volt on the other, through the sensor."""
+    return -sensor_charges(text, 0.0, 1.0)[0]
+
+
+def charge_amplifier(charge, bare_step, joined_step, test_step, test_volts, own, added):
+    """(A, Cf, Ct) from equal charges into the bare input and with the capacitance added, and a test pulse into the bare input.
+
+    A step of q into an amplifier of gain A with Cf and C_in at its input is q A / (Cf (1 + A) + C_in),
+    so the added capacitance raises q / step by added / A, and C_in holds the input's own capacitance
+    and the grounded test capacitor."""
+    if not 0 < joined_step < bare_step:
+        raise ModelError(f"the step with the sensor ({joined_step:.4g} V) is not below the bare one ({bare_step:.4g} V)")
+    gain = added / (charge / joined_step - charge / bare_step)
+    test_capacitor = test_step / bare_step * charge / test_volts
+    feedback = (charge / bare_step - (own + test_capacitor) / gain) / (1 + 1 / gain)
+    return gain, feedback, test_capacitor
 
 
 def spice_number(word):
@@ -407,8 +503,11 @@ def fit_csa(folder, header, netlist, vdd):
     names = ["in_c_volts", "in_nc_volts", "out_c_volts", "out_nc_volts", "out_c_probed_volts", "out_nc_probed_volts",
              "probe_amps", "charge", "test_volts", "large_charge", *gates["c"], *gates["nc"]]
     values = read_values(log, names)
-    added = sensor_capacitance(SENSOR.read_text())
-    say("sensor_pf", added * 1e12)
+    # Both inputs take the charge at once, so Cig carries almost nothing, and the
+    # sensor adds Cc in series with Cg at each input, not the 23.25 pF of one input alone.
+    added = sensor_common_capacitance(SENSOR.read_text())
+    say("sensor_pf", sensor_capacitance(SENSOR.read_text()) * 1e12)
+    say("sensor_common_pf", added * 1e12)
 
     bare = read_table(folder / "step_bare.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)", "v(out_c)", "v(out_nc)"], min_rows=50)
     joined = read_table(folder / "step_sensor.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)"], min_rows=50)
@@ -424,15 +523,14 @@ def fit_csa(folder, header, netlist, vdd):
         # gain and feedback capacitor from the bare and the loaded steps
         bare_step = step_height(bare["time"], bare[core])
         joined_step = step_height(joined["time"], joined[core])
-        if not 0 < joined_step < bare_step:
-            raise ModelError(f"chain {chain}: the step with the sensor ({joined_step:.4g} V) is not below the bare one ({bare_step:.4g} V)")
-        gain = added / (charge / joined_step - charge / bare_step)
-
-        # the input's own capacitance: gates, extracted wiring and the wire load, with the test capacitor
-        own = sum(values[name] for name in gates[chain]) + extracted[chain] + wires[chain]
         test_step = step_height(test["time"], test[core])
-        test_capacitor = test_step / bare_step * charge / values["test_volts"]
-        feedback = (charge / bare_step - (own + test_capacitor) / gain) / (1 + 1 / gain)
+
+        # the input's own capacitance: gates, extracted wiring and the wire load
+        own = sum(values[name] for name in gates[chain]) + extracted[chain] + wires[chain]
+        try:
+            gain, feedback, test_capacitor = charge_amplifier(charge, bare_step, joined_step, test_step, values["test_volts"], own, added)
+        except ModelError as error:
+            raise ModelError(f"chain {chain}: {error}") from None
         input_total = own + test_capacitor + feedback
 
         # closed-loop rise of both steps, the one with the sensor setting the pole
@@ -479,7 +577,9 @@ def fit_csa(folder, header, netlist, vdd):
 
 def settings_block(vdd, source_c, source_nc):
     lines = []
-    for name, pins in SETTINGS.items():
+    for code, pins in SETTINGS.items():
+        # ngspice's variable names must start with a letter
+        name = f"g{code}"
         lines += [f"alter {pin} dc = {level * vdd}" for pin, level in zip(("vga", "vgb", "vgc"), pins)]
         for case, source, level in (("base", None, None), ("c", "vsource_c", source_c), ("nc", "vsource_nc", source_nc)):
             if source:
@@ -487,6 +587,7 @@ def settings_block(vdd, source_c, source_nc):
             lines.append("op")
             for node in ("diff", "out_c", "out_nc"):
                 lines += [f"let {name}_{case}_{node} = v({node})", f"print {name}_{case}_{node}"]
+            lines += [f"let {name}_{case}_error = v(xdiff.inp) - v(xdiff.inn)", f"print {name}_{case}_error"]
             if source:
                 lines.append(f"alter {source} dc = {level}")
     return "\n".join(lines)
@@ -500,20 +601,24 @@ def fit_chain(folder, header, netlist, vdd, csa):
         "HEADER": header, "NETLIST": netlist, "VDD": vdd, "WIRES": wire_loads(nodes),
         "SOURCE_C": f"{source_c:.9g}", "SOURCE_NC": f"{source_nc:.9g}",
         "R_C": f"{csa['c']['r_follower']:.6g}", "R_NC": f"{csa['nc']['r_follower']:.6g}",
-        "SETTINGS": settings_block(vdd, source_c, source_nc), "STEP": STEP_VOLTS})
+        "SETTINGS": settings_block(vdd, source_c, source_nc), "STEP": STEP_VOLTS,
+        "SMALL_STEP": TRIGGER_STEPS[0], "MIDDLE_STEP": TRIGGER_STEPS[1]})
     log = simulate(folder, "chain", text)
-    names = [f"{name}_{case}_{node}" for name in SETTINGS for case in ("base", "c", "nc") for node in ("diff", "out_c", "out_nc")]
+    names = [f"g{code}_{case}_{node}" for code in SETTINGS for case in ("base", "c", "nc") for node in ("diff", "out_c", "out_nc", "error")]
     values = read_values(log, names + ["baseline", "step_volts"])
 
     # DC gains from each source, through the follower's resistance
     fitted = {}
-    for name in SETTINGS:
+    for code in SETTINGS:
+        name = f"g{code}"
         base = values[f"{name}_base_diff"]
-        fitted[f"a_c_{name}"] = (values[f"{name}_c_diff"] - base) / PROBE_VOLTS
-        fitted[f"a_nc_{name}"] = -(values[f"{name}_nc_diff"] - base) / PROBE_VOLTS
+        fitted[f"a_c_{code}"] = (values[f"{name}_c_diff"] - base) / PROBE_VOLTS
+        fitted[f"a_nc_{code}"] = -(values[f"{name}_nc_diff"] - base) / PROBE_VOLTS
+        fitted[f"error_c_{code}"] = (values[f"{name}_c_error"] - values[f"{name}_base_error"]) / PROBE_VOLTS
+        fitted[f"error_nc_{code}"] = -(values[f"{name}_nc_error"] - values[f"{name}_base_error"]) / PROBE_VOLTS
     # The pair's steps move both followers together, so each follower's load is taken
     # with both sources moved: by superposition, the sum of the two single moves.
-    loading = {chain: sum(values[f"g1_{source}_out_{chain}"] - values[f"g1_base_out_{chain}"] for source in ("c", "nc")) / PROBE_VOLTS
+    loading = {chain: sum(values[f"g111_{source}_out_{chain}"] - values[f"g111_base_out_{chain}"] for source in ("c", "nc")) / PROBE_VOLTS
                for chain in ("c", "nc")}
     for chain, share in loading.items():
         if not 0.5 < share <= 1:
@@ -547,16 +652,15 @@ def fit_chain(folder, header, netlist, vdd, csa):
         raise ModelError(f"the shaper's step fits the three-pole response only to {rms:.2%}")
     fitted.update(k_shaper=gain, k_stage1=stage1, tau1=tau1, tau2=tau2, tau3=tau3, v_bl=values["baseline"])
 
-    # trigger: trip point and width from the ramp, pole from the step's edge
+    # trigger: width from the ramp, output pole from the step's edge
     ramp = read_table(folder / "ramp.txt", ["time", "v(vth)", "v(shape)", "v(trig)"], min_rows=50)
     overdrive = ramp["v(shape)"] - ramp["v(vth)"]
-    edges = {}
+    edges, trips = {}, {}
     for fraction in (0.1, 0.5, 0.9):
         when = measure.crossing(ramp["time"], ramp["v(trig)"], fraction * vdd, rising=True)
         if when is None:
             raise ModelError("the trigger did not fire while vth was ramped through the baseline")
-        edges[fraction] = float(np.interp(when, ramp["time"], overdrive))
-    fitted["v_os"] = edges[0.5]
+        edges[fraction], trips[fraction] = float(np.interp(when, ramp["time"], overdrive)), when
     fitted["v_s"] = max(edges[0.9] - edges[0.1], 0.0) / (2 * math.atanh(0.8))
     if not fitted["v_s"] > 0:
         raise ModelError("the trigger's transition has no width along the ramp")
@@ -564,7 +668,34 @@ def fit_chain(folder, header, netlist, vdd, csa):
     if None in rise:
         raise ModelError("the trigger did not fire on the shaper's step")
     fitted["tau_trig"] = (rise[1] - rise[0]) / math.log(9)
+
+    # trigger timing: offset, lag and integration time from the steps and the ramp together
+    inside = (ramp["time"] > trips[0.5] - 5e-6) & (ramp["time"] < trips[0.5] + 1e-6)
+    runs = [(ramp["time"][inside], overdrive[inside], trips[0.5])]
+    for name in ("step", "trigger_small", "trigger_middle"):
+        table = step if name == "step" else read_table(folder / f"{name}.txt", ["time", "v(shape)", "v(vth)", "v(trig)"], min_rows=50)
+        fired = measure.crossing(table["time"], table["v(trig)"], vdd / 2, rising=True, start=EVENT)
+        if fired is None:
+            raise ModelError(f"the trigger did not fire in the {name} run")
+        runs.append((table["time"], table["v(shape)"] - table["v(vth)"], fired))
+    fitted["v_os"], fitted["tau_stage"], fitted["tau_integrate"], rms = fit_comparator(
+        runs, vdd, fitted["v_s"], fitted["tau_trig"], (edges[0.5], 40e-9, 300e-9))
+    say("trigger_fit_rms_ns", rms * 1e9, 3)
+    if rms > TRIGGER_RESIDUAL:
+        raise ModelError(f"the trigger's firing times fit only to {rms * 1e9:.3g} ns rms")
     return fitted
+
+
+def fit_paths(folder, csa, chain):
+    """Skew of the difference stage's nc path against its c path, from the pair's step with the sensor at G = 1."""
+    table = read_table(folder / "step_sensor.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)", "v(diff)"], min_rows=50)
+    levels = {vector: measure.baseline(table["time"], table[vector], *QUIET) for vector in ("v(xcsa.vo_c)", "v(xcsa.vo_nc)", "v(diff)")}
+    grid, core_c = uniform(table["time"], table["v(xcsa.vo_c)"] - levels["v(xcsa.vo_c)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
+    _, core_nc = uniform(table["time"], table["v(xcsa.vo_nc)"] - levels["v(xcsa.vo_nc)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
+    _, difference = uniform(table["time"], table["v(diff)"] - levels["v(diff)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
+    gains = {side: csa[side]["follower_loaded"] / chain["loading"][side] * chain[f"a_{side}_111"] for side in ("c", "nc")}
+    skew, static = path_skew(grid, core_c, core_nc, difference, gains["c"], gains["nc"], chain["tau_diff"])
+    return {"tau_diff_c": chain["tau_diff"], "tau_diff_nc": chain["tau_diff"] + skew, "path_skew": skew, "path_static": static}
 
 
 # the comparison
@@ -595,8 +726,9 @@ def parameters(csa, chain, vdd):
     for name in SETTINGS:
         card[f"a_c_{name}"] = chain[f"a_c_{name}"]
         card[f"a_nc_{name}"] = chain[f"a_nc_{name}"]
-    for name in ("tau_diff", "k_shaper", "tau1", "tau2", "tau3", "v_bl", "v_os", "v_s", "tau_trig"):
+    for name in ("tau_diff_c", "tau_diff_nc", "k_shaper", "tau1", "tau2", "tau3", "v_bl", "v_os", "v_s", "tau_stage", "tau_integrate", "tau_trig"):
         card[name] = chain[name]
+    card["v_clamp"] = V_CLAMP
     return card
 
 
@@ -627,7 +759,9 @@ def report(card, csa, chain, temperature):
     for name in SETTINGS:
         say(f"a_c_{name}", card[f"a_c_{name}"])
         say(f"a_nc_{name}", card[f"a_nc_{name}"])
-    say("tau_diff_ns", card["tau_diff"] * 1e9)
+    say("tau_diff_ns", card["tau_diff_c"] * 1e9)
+    say("path_skew_ps", chain["path_skew"] * 1e12, 4)
+    say("path_static_pct", chain["path_static"] * 100, 4)
     say("k_shaper", card["k_shaper"])
     say("k_stage1", chain["k_stage1"])
     say("k_stage2", card["k_shaper"] / chain["k_stage1"])
@@ -637,34 +771,40 @@ def report(card, csa, chain, temperature):
     say("v_bl_mv", card["v_bl"] * 1e3)
     say("v_os_mv", card["v_os"] * 1e3)
     say("v_s_mv", card["v_s"] * 1e3)
+    say("tau_stage_ns", card["tau_stage"] * 1e9)
+    say("tau_integrate_ns", card["tau_integrate"] * 1e9)
     say("tau_trig_ns", card["tau_trig"] * 1e9)
 
 
-def gain_split(card, csa):
-    """The model's relative-gain error at 0.62 and 0.51, split into its terms (no mismatch)."""
+def crosstalk(coupling, gain_c, gain_nc, charge_gain_c, charge_gain_nc, ratio):
+    """The crosstalk term of the G error: ratio x_c - x_nc / ratio, where x is the other core's step over the pulsed one's.
+
+    A pulsed core's step v moves its own input by -v / A, which puts coupling v / A into the
+    other input through the sensor."""
+    other_c = coupling * charge_gain_nc / gain_c
+    other_nc = coupling * charge_gain_c / gain_nc
+    return ratio * other_c - other_nc / ratio
+
+
+def gain_split(card, csa, chain):
+    """The model's G error at 0.62 and 0.51 in the matching bench's four terms, without mismatch."""
     sensor = sensor_capacitance(SENSOR.read_text())
-
-    def charge_gain(side):
-        fit = csa[side]
-        return card[f"a_csa_{side}"] / (card[f"cf_{side}"] * (1 + card[f"a_csa_{side}"]) + fit["input_total"] - card[f"cf_{side}"] + sensor)
-
     coupling = sensor_coupling(SENSOR.read_text())
-    for name in ("g062", "g051"):
-        capacitor = (card["ct_nc"] / card["ct_c"]) * (card["cf_c"] / card["cf_nc"]) - 1
-        resistor = card[f"a_nc_{name}"] / card[f"a_c_{name}"] / NOMINAL_G[name] - 1
-        ideal = {side: 1 / card[f"cf_{side}"] for side in ("c", "nc")}
-        loop = (charge_gain("nc") / ideal["nc"]) / (charge_gain("c") / ideal["c"]) * card["a_follower_nc"] / card["a_follower_c"] - 1
-
-        # each test pulse also reaches the other input through the sensor, moved by its own virtual ground
-        setting = NOMINAL_G[name]
-        leak_c = coupling / (card["a_csa_nc"] * card["cf_c"])
-        leak_nc = coupling / (card["a_csa_c"] * card["cf_nc"])
-        crosstalk = (1 - leak_c / setting) / (1 - setting * leak_nc) - 1
-        say(f"{name}_capacitor_pct", capacitor * 100, 4)
-        say(f"{name}_resistor_pct", resistor * 100, 4)
-        say(f"{name}_loop_gain_pct", loop * 100, 4)
-        say(f"{name}_crosstalk_pct", crosstalk * 100, 4)
-        say(f"{name}_model_error_pct", ((1 + capacitor) * (1 + resistor) * (1 + loop) * (1 + crosstalk) - 1) * 100, 4)
+    charge_gain = {side: card[f"a_csa_{side}"] / (card[f"cf_{side}"] * (1 + card[f"a_csa_{side}"]) + csa[side]["input_total"] - card[f"cf_{side}"] + sensor)
+                   for side in ("c", "nc")}
+    for name, (code, nominal) in SPLIT.items():
+        # difference stage from core to diff, with its input error added back
+        ideal = {side: card[f"a_{side}_{code}"] + chain[f"error_{side}_{code}"] / FEEDBACK for side in ("c", "nc")}
+        ratio = (card["a_follower_nc"] * ideal["nc"]) / (card["a_follower_c"] * ideal["c"])
+        terms = {
+            "cap": (card["ct_nc"] * charge_gain["nc"]) / (card["ct_c"] * charge_gain["c"]) - 1,
+            "res": ratio / nominal - 1,
+            "loop": chain[f"error_c_{code}"] / (FEEDBACK * card[f"a_c_{code}"]) - chain[f"error_nc_{code}"] / (FEEDBACK * card[f"a_nc_{code}"]),
+            "xtalk": crosstalk(coupling, card["a_csa_c"], card["a_csa_nc"], charge_gain["c"], charge_gain["nc"], ratio),
+        }
+        terms["sum"] = sum(terms.values())
+        for term, value in terms.items():
+            say(f"{name}_{term}_pct", value * 100, 4)
 
 
 def compile_model(folder):
@@ -686,6 +826,7 @@ def fit(folder, header, netlist, vdd):
     """Block runs and fits at one corner: (charge amplifier fits, chain fits, model card without g)."""
     csa = fit_csa(folder, header, netlist, vdd)
     chain = fit_chain(folder, header, netlist, vdd, csa)
+    chain.update(fit_paths(folder, csa, chain))
     return csa, chain, parameters(csa, chain, vdd)
 
 
@@ -706,7 +847,7 @@ def main():
         # block runs and fits
         csa, chain, card = fit(folder, header, netlist, vdd)
         report(card, csa, chain, temperature)
-        gain_split(card, csa)
+        gain_split(card, csa, chain)
 
         # the same events on the transistors and on the model
         (folder / "fixture_model.spice").write_text(model_fixture(card | {"g": 1}, vdd, temperature))

@@ -6,7 +6,7 @@
 module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     inout in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd;
     electrical in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd;
-    electrical vo_c, vo_nc, diff, lag1, stage2, stage3, decision;
+    electrical vo_c, vo_nc, diff_c, diff_nc, diff, lag1, stage2, stage3, lagged, sense, decision;
 
     // setting and supply
     parameter real g = 1 from [0:1];
@@ -37,10 +37,12 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     parameter real a_follower_c = 1 from (0:inf);
     parameter real a_follower_nc = 1 from (0:inf);
 
-    // difference at G = 0, 0.51, 0.62 and 1
-    parameter real a_c_g0 = 1, a_c_g051 = 1, a_c_g062 = 1, a_c_g1 = 1;
-    parameter real a_nc_g0 = 0, a_nc_g051 = 0.51, a_nc_g062 = 0.62, a_nc_g1 = 1;
-    parameter real tau_diff = 20e-9 from (0:inf);
+    // difference at the eight codes ga gb gc, each path with its own pole
+    parameter real a_c_000 = 1, a_c_010 = 1, a_c_001 = 1, a_c_011 = 1, a_c_100 = 1, a_c_110 = 1, a_c_101 = 1, a_c_111 = 1;
+    parameter real a_nc_000 = 0, a_nc_010 = 0.109, a_nc_001 = 0.382, a_nc_011 = 0.491;
+    parameter real a_nc_100 = 0.509, a_nc_110 = 0.618, a_nc_101 = 0.891, a_nc_111 = 1;
+    parameter real tau_diff_c = 20e-9 from (0:inf);
+    parameter real tau_diff_nc = 20e-9 from (0:inf);
 
     // shaper
     parameter real k_shaper = 16;
@@ -49,9 +51,12 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     parameter real tau3 = 1e-6 from (0:inf);
     parameter real v_bl = 0.45;
 
-    // trigger
+    // trigger: a lag, an integrator that limits at v_clamp (input-referred), and the decision
     parameter real v_os = 0;
     parameter real v_s = 1e-3 from (0:inf);
+    parameter real tau_stage = 1e-12 from (0:inf);
+    parameter real tau_integrate = 1e-12 from (0:inf);
+    parameter real v_clamp = 1e-3 from (0:inf);
     parameter real tau_trig = 20e-9 from (0:inf);
 
     real n_c, n_nc, enable_c, enable_nc, follower_c, follower_nc, a_c, a_nc, crrc;
@@ -61,16 +66,28 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
         n_c = tau_r_c * i0_c / (2 * $vt * cf_c);
         n_nc = tau_r_nc * i0_nc / (2 * $vt * cf_nc);
 
-        // gains at G, linear between the settings
-        if (g <= 0.51) begin
-            a_c = a_c_g0 + (a_c_g051 - a_c_g0) * g / 0.51;
-            a_nc = a_nc_g0 + (a_nc_g051 - a_nc_g0) * g / 0.51;
-        end else if (g <= 0.62) begin
-            a_c = a_c_g051 + (a_c_g062 - a_c_g051) * (g - 0.51) / 0.11;
-            a_nc = a_nc_g051 + (a_nc_g062 - a_nc_g051) * (g - 0.51) / 0.11;
+        // gains at G, linear between the codes in the order of their nominal G
+        if (g <= 0.109) begin
+            a_c = a_c_000 + (a_c_010 - a_c_000) * g / 0.109;
+            a_nc = a_nc_000 + (a_nc_010 - a_nc_000) * g / 0.109;
+        end else if (g <= 0.382) begin
+            a_c = a_c_010 + (a_c_001 - a_c_010) * (g - 0.109) / 0.273;
+            a_nc = a_nc_010 + (a_nc_001 - a_nc_010) * (g - 0.109) / 0.273;
+        end else if (g <= 0.491) begin
+            a_c = a_c_001 + (a_c_011 - a_c_001) * (g - 0.382) / 0.109;
+            a_nc = a_nc_001 + (a_nc_011 - a_nc_001) * (g - 0.382) / 0.109;
+        end else if (g <= 0.509) begin
+            a_c = a_c_011 + (a_c_100 - a_c_011) * (g - 0.491) / 0.018;
+            a_nc = a_nc_011 + (a_nc_100 - a_nc_011) * (g - 0.491) / 0.018;
+        end else if (g <= 0.618) begin
+            a_c = a_c_100 + (a_c_110 - a_c_100) * (g - 0.509) / 0.109;
+            a_nc = a_nc_100 + (a_nc_110 - a_nc_100) * (g - 0.509) / 0.109;
+        end else if (g <= 0.891) begin
+            a_c = a_c_110 + (a_c_101 - a_c_110) * (g - 0.618) / 0.273;
+            a_nc = a_nc_110 + (a_nc_101 - a_nc_110) * (g - 0.618) / 0.273;
         end else begin
-            a_c = a_c_g062 + (a_c_g1 - a_c_g062) * (g - 0.62) / 0.38;
-            a_nc = a_nc_g062 + (a_nc_g1 - a_nc_g062) * (g - 0.62) / 0.38;
+            a_c = a_c_101 + (a_c_111 - a_c_101) * (g - 0.891) / 0.109;
+            a_nc = a_nc_101 + (a_nc_111 - a_nc_101) * (g - 0.891) / 0.109;
         end
 
         // charge amplifier, collecting chain
@@ -94,7 +111,9 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
         // followers and difference, as excursions from the reference
         follower_c = a_follower_c * (V(vo_c, gnd) - v_in_c);
         follower_nc = a_follower_nc * (V(vo_nc, gnd) - v_in_nc);
-        I(diff, gnd) <+ V(diff, gnd) - (a_c * follower_c - a_nc * follower_nc) + tau_diff * ddt(V(diff, gnd));
+        I(diff_c, gnd) <+ V(diff_c, gnd) - a_c * follower_c + tau_diff_c * ddt(V(diff_c, gnd));
+        I(diff_nc, gnd) <+ V(diff_nc, gnd) - a_nc * follower_nc + tau_diff_nc * ddt(V(diff_nc, gnd));
+        I(diff, gnd) <+ V(diff, gnd) - V(diff_c, gnd) + V(diff_nc, gnd);
 
         // shaper: one differentiator and two integrators
         I(lag1, gnd) <+ V(lag1, gnd) - V(diff, gnd) + tau1 * ddt(V(lag1, gnd));
@@ -104,7 +123,11 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
         I(shape, gnd) <+ V(shape, gnd) - v_bl - V(stage3, gnd);
 
         // trigger
-        I(decision, gnd) <+ V(decision, gnd) - vdd * (1 + tanh((V(shape, gnd) - V(vth, gnd) - v_os) / v_s)) / 2 + tau_trig * ddt(V(decision, gnd));
+        // The integrator's drive fades as it nears v_clamp on the side it is pushed to, so
+        // it recovers from its limit at the rate of the overdrive (the delay of a slow crossing).
+        I(lagged, gnd) <+ V(lagged, gnd) - (V(shape, gnd) - V(vth, gnd) - v_os) + tau_stage * ddt(V(lagged, gnd));
+        I(sense, gnd) <+ tau_integrate * ddt(V(sense, gnd)) - V(lagged, gnd) + sqrt(V(lagged, gnd) * V(lagged, gnd) + 1e-12) * V(sense, gnd) / v_clamp;
+        I(decision, gnd) <+ V(decision, gnd) - vdd * (1 + tanh(V(sense, gnd) / v_s)) / 2 + tau_trig * ddt(V(decision, gnd));
         I(trig, gnd) <+ V(trig, gnd) - V(decision, gnd);
     end
 endmodule

@@ -179,3 +179,54 @@ def test_stage1_fit_leaves_out_a_slow_edge():
     assert gain == pytest.approx(-1.0 / 0.94, rel=0.01)
     with pytest.raises(model.ModelError):
         model.fit_lag(time, smooth_step(time), np.interp(time, fine, first), high_pass=True, after=14e-6)
+
+
+def test_gain_fit_on_ideal_amplifiers(tmp_path):
+    print("the model bench's charge amplifier deck with ideal amplifiers of A = 16,700 and Cf = 500 fF gives them back")
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    (tmp_path / "header.spice").write_text("* ideal cells\n.option reltol=1e-4\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=12\n")
+    nodes = {"in_c", "in_nc", "out_c", "out_nc", "diff", "shape", "trig", "vref", "vbl"}
+    text = model.fill((model.DECKS / "csa.sp").read_text(), {
+        "GATES": "", "HEADER": tmp_path / "header.spice", "NETLIST": CASES / "ideal_channel.spice", "ROOT": ROOT,
+        "VDD": 1.8, "WIRES": model.wire_loads(nodes), "CHARGE": "27e-15", "TEST_VOLTS": "0.054",
+        "LARGE": "50e-15", "SMALL": "1e-15", "DECAY_STOP": "40e-6"})
+    log = model.simulate(tmp_path, "csa", text)
+    values = model.read_values(log, ["charge", "test_volts"])
+
+    steps = {}
+    for run in ("bare", "sensor", "test"):
+        table = model.read_table(tmp_path / f"step_{run}.txt", ["time", "v(xcsa.vo_c)"], min_rows=50)
+        steps[run] = model.step_height(table["time"], table["v(xcsa.vo_c)"])
+    own = 17e-12 + model.wire_to("in_c")
+    added = model.sensor_common_capacitance((ROOT / "benches" / "sensor.spice").read_text())
+    gain, feedback, test_capacitor = model.charge_amplifier(values["charge"], steps["bare"], steps["sensor"], steps["test"],
+                                                            values["test_volts"], own, added)
+    print(f"A = {gain:.0f}, Cf = {feedback * 1e15:.2f} fF, Ct = {test_capacitor * 1e15:.2f} fF")
+    assert gain == pytest.approx(16700, rel=0.05)
+    assert feedback == pytest.approx(500e-15, rel=2e-3)
+    assert test_capacitor == pytest.approx(500e-15, rel=2e-3)
+
+    # the one-input capacitance, which the joined step does not add, reads A 2.35 times too high
+    held = model.sensor_capacitance((ROOT / "benches" / "sensor.spice").read_text())
+    wrong, _, _ = model.charge_amplifier(values["charge"], steps["bare"], steps["sensor"], steps["test"], values["test_volts"], own, held)
+    assert wrong > 2 * gain
+
+
+def test_sensor_common_capacitance():
+    print("both inputs moving together: 1 nF in series with 10 pF, 9.90 pF")
+    text = (ROOT / "benches" / "sensor.spice").read_text()
+    assert model.sensor_common_capacitance(text) == pytest.approx(9.901e-12, rel=1e-3)
+
+
+def test_charge_amplifier_refuses_a_loaded_step_above_the_bare_one():
+    with pytest.raises(model.ModelError):
+        model.charge_amplifier(27e-15, 0.052, 0.053, 0.05, 0.054, 17e-12, 9.9e-12)
+
+
+def test_crosstalk_term_of_ideal_amplifiers():
+    print("A = 16,700, Cf = 500 fF with 40.8 pF at each input, G = 0.6195: -0.158%, as the ideal split run reads")
+    charge_gain = 1 / (500e-15 * (1 + 1 / 16700) + 40.8e-12 / 16700)
+    term = model.crosstalk(13.359e-12, 16700, 16700, charge_gain, charge_gain, 0.61954)
+    assert term * 100 == pytest.approx(-0.1583, abs=0.002)
+    assert model.crosstalk(13.359e-12, 16700, 16700, charge_gain, charge_gain, 1.0) == pytest.approx(0, abs=1e-12)

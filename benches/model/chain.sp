@@ -73,7 +73,17 @@ alterparam vth_start = $threshold
 alterparam vth_stop = $threshold
 reset
 tran 2n 14u 0 10n
-wrdata step.txt v(out_c) v(diff) v(xshaper.o1) v(shape) v(trig)
+wrdata step.txt v(out_c) v(diff) v(xshaper.o1) v(shape) v(vth) v(trig)
+
+* small steps, whose pulses cross the threshold slowly
+alterparam step = @SMALL_STEP@
+reset
+tran 2n 4u 0 5n
+wrdata trigger_small.txt v(shape) v(vth) v(trig)
+alterparam step = @MIDDLE_STEP@
+reset
+tran 2n 4u 0 5n
+wrdata trigger_middle.txt v(shape) v(vth) v(trig)
 
 * threshold ramped down through the baseline
 alterparam step = 0

@@ -86,7 +86,7 @@ wrdata step_bare.txt v(xcsa.vo_c) v(xcsa.vo_nc) v(out_c) v(out_nc)
 alterparam join = 1m
 reset
 tran 1n 3u 0 4n
-wrdata step_sensor.txt v(xcsa.vo_c) v(xcsa.vo_nc) v(out_c) v(out_nc)
+wrdata step_sensor.txt v(xcsa.vo_c) v(xcsa.vo_nc) v(out_c) v(out_nc) v(diff)
 
 * the same charge through both test capacitors, bare
 echo "test_volts = @TEST_VOLTS@"
