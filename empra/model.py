@@ -26,6 +26,8 @@ QUIET = (0.2e-6, 0.9e-6)
 CHARGE = 27e-15
 LARGE_CHARGE = 50e-15
 SMALL_CHARGE = 1e-15
+# ends of the charge range, where the charge amplifier's gain is read again
+LEVEL_CHARGES = (2e-15, 100e-15)
 TEST_CAPACITOR = 500e-15
 BOLTZMANN_PER_CHARGE = 8.617333e-5
 DECAY_STOP = 400e-6
@@ -356,6 +358,37 @@ def sensor_coupling(text):
     return -sensor_charges(text, 0.0, 1.0)[0]
 
 
+def fit_feedback(heights, secants):
+    """(linear, extra, knee, rms) of a feedback charge cf v + extra knee tanh(v / knee), from steps v and their charge over v."""
+    heights, secants = np.asarray(heights, float), np.asarray(secants, float)
+    if np.any(heights <= 0):
+        raise ModelError("a bare step does not rise")
+
+    def solve(log_knee):
+        knee = math.exp(log_knee)
+        ratio = heights / knee
+        columns = np.column_stack([np.ones_like(heights), np.tanh(ratio) / ratio])
+        point, *_ = np.linalg.lstsq(columns, secants, rcond=None)
+        error = columns @ point - secants
+        return float(error @ error), point
+
+    # scan the knee over the range of the steps, then close in on the best
+    logs = np.linspace(math.log(heights.min() / 10), math.log(heights.max() * 10), 121)
+    costs = [solve(value)[0] for value in logs]
+    best = int(np.argmin(costs))
+    low, high = logs[max(best - 1, 0)], logs[min(best + 1, len(logs) - 1)]
+    for _ in range(ITERATIONS):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if solve(first)[0] < solve(second)[0]:
+            high = second
+        else:
+            low = first
+        if high - low < 1e-9:
+            break
+    cost, (linear, extra) = solve((low + high) / 2)
+    return float(linear), float(extra), math.exp((low + high) / 2), math.sqrt(cost / len(heights))
+
+
 def charge_amplifier(charge, bare_step, joined_step, test_step, test_volts, own, added):
     """(A, Cf, Ct) from equal charges into the bare input and with the capacitance added, and a test pulse into the bare input.
 
@@ -498,10 +531,11 @@ def fit_csa(folder, header, netlist, vdd):
         "GATES": "\n".join(probes),
         "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd, "WIRES": wire_loads(nodes),
         "CHARGE": f"{CHARGE:g}", "TEST_VOLTS": f"{CHARGE / TEST_CAPACITOR:g}", "LARGE": f"{LARGE_CHARGE:g}",
-        "SMALL": f"{SMALL_CHARGE:g}", "DECAY_STOP": f"{DECAY_STOP:g}"})
+        "SMALL": f"{SMALL_CHARGE:g}", "DECAY_STOP": f"{DECAY_STOP:g}",
+        "CHARGE_LOW": f"{LEVEL_CHARGES[0]:g}", "CHARGE_HIGH": f"{LEVEL_CHARGES[1]:g}"})
     log = simulate(folder, "csa", text)
     names = ["in_c_volts", "in_nc_volts", "out_c_volts", "out_nc_volts", "out_c_probed_volts", "out_nc_probed_volts",
-             "probe_amps", "charge", "test_volts", "large_charge", *gates["c"], *gates["nc"]]
+             "probe_amps", "charge", "test_volts", "large_charge", "charge_low", "charge_high", *gates["c"], *gates["nc"]]
     values = read_values(log, names)
     # Both inputs take the charge at once, so Cig carries almost nothing, and the
     # sensor adds Cc in series with Cg at each input, not the 23.25 pF of one input alone.
@@ -512,6 +546,7 @@ def fit_csa(folder, header, netlist, vdd):
     bare = read_table(folder / "step_bare.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)", "v(out_c)", "v(out_nc)"], min_rows=50)
     joined = read_table(folder / "step_sensor.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)"], min_rows=50)
     test = read_table(folder / "step_test.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)"], min_rows=50)
+    levels = [read_table(folder / f"step_{name}.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)"], min_rows=50) for name in ("low", "high")]
     slew = read_table(folder / "slew.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)", "v(in_c)", "v(in_nc)"], min_rows=20)
     decay = read_table(folder / "decay.txt", ["time", "v(xcsa.vo_c)", "v(xcsa.vo_nc)"], min_rows=20)
     charge = values["charge"]
@@ -532,6 +567,14 @@ def fit_csa(folder, header, netlist, vdd):
         except ModelError as error:
             raise ModelError(f"chain {chain}: {error}") from None
         input_total = own + test_capacitor + feedback
+
+        # feedback charge against level, from the bare steps at both ends of the range and at 27 fC
+        heights = [step_height(table["time"], table[core]) for table in levels]
+        charges = (values["charge_low"], charge, values["charge_high"])
+        secants = [(amount / height - (own + test_capacitor) / gain) / (1 + 1 / gain)
+                   for amount, height in zip(charges, (heights[0], bare_step, heights[1]))]
+        linear, extra, knee, rms = fit_feedback((heights[0], bare_step, heights[1]), secants)
+        say(f"feedback_fit_{chain}_residual_af", rms * 1e18, 3)
 
         # closed-loop rise of both steps, the one with the sensor setting the pole
         lags = []
@@ -567,7 +610,7 @@ def fit_csa(folder, header, netlist, vdd):
             raise ModelError(f"chain {chain}: the follower's output does not fall when loaded")
 
         fitted[chain] = {
-            "cf": feedback, "a_csa": gain, "c_in": own, "ct": test_capacitor, "tau_a": pole, "gates": sum(values[name] for name in gates[chain]),
+            "cf": feedback, "cf_linear": linear, "cf_extra": extra, "cf_knee": knee, "a_csa": gain, "c_in": own, "ct": test_capacitor, "tau_a": pole, "gates": sum(values[name] for name in gates[chain]),
             "i0": current, "tau_r": tau_r, "v_in": values[f"in_{chain}_volts"], "follower_loaded": follower_step / bare_step,
             "r_follower": probe, "out_volts": values[f"out_{chain}_volts"], "input_total": input_total,
             "rise_bare": lags[0], "rise_sensor": lags[1], "step_bare": bare_step, "step_sensor": joined_step,
@@ -695,7 +738,8 @@ def fit_paths(folder, csa, chain):
     _, difference = uniform(table["time"], table["v(diff)"] - levels["v(diff)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
     gains = {side: csa[side]["follower_loaded"] / chain["loading"][side] * chain[f"a_{side}_111"] for side in ("c", "nc")}
     skew, static = path_skew(grid, core_c, core_nc, difference, gains["c"], gains["nc"], chain["tau_diff"])
-    return {"tau_diff_c": chain["tau_diff"], "tau_diff_nc": chain["tau_diff"] + skew, "path_skew": skew, "path_static": static}
+    return {"tau_diff_c": chain["tau_diff"], "tau_diff_nc": chain["tau_diff"] + skew, "path_skew": skew, "path_static": static,
+            "follower_scale_nc": 1 - static / gains["nc"]}
 
 
 # the comparison
@@ -720,9 +764,13 @@ def parameters(csa, chain, vdd):
     for side in ("c", "nc"):
         fit = csa[side]
         card.update({
-            f"cf_{side}": fit["cf"], f"a_csa_{side}": fit["a_csa"], f"c_in_{side}": fit["c_in"], f"ct_{side}": fit["ct"],
+            f"cf_{side}": fit["cf_linear"], f"cx_{side}": fit["cf_extra"], f"vx_{side}": fit["cf_knee"],
+            f"a_csa_{side}": fit["a_csa"], f"c_in_{side}": fit["c_in"], f"ct_{side}": fit["ct"],
             f"tau_a_{side}": fit["tau_a"], f"i0_{side}": fit["i0"], f"tau_r_{side}": fit["tau_r"], f"v_in_{side}": fit["v_in"],
             f"a_follower_{side}": fit["follower_loaded"] / chain["loading"][side]})
+    # The DC runs drive the difference stage from ideal sources, so the nc follower takes the
+    # static part of the pair's own step at G = 1, which those runs miss.
+    card["a_follower_nc"] *= chain["follower_scale_nc"]
     for name in SETTINGS:
         card[f"a_c_{name}"] = chain[f"a_c_{name}"]
         card[f"a_nc_{name}"] = chain[f"a_nc_{name}"]
@@ -736,7 +784,10 @@ def report(card, csa, chain, temperature):
     thermal = BOLTZMANN_PER_CHARGE * (273.15 + temperature)
     for side in ("c", "nc"):
         fit = csa[side]
-        say(f"cf_{side}_ff", card[f"cf_{side}"] * 1e15)
+        say(f"cf_{side}_ff", fit["cf"] * 1e15)
+        say(f"cf_{side}_linear_ff", card[f"cf_{side}"] * 1e15)
+        say(f"cf_{side}_extra_ff", card[f"cx_{side}"] * 1e15)
+        say(f"cf_{side}_knee_mv", card[f"vx_{side}"] * 1e3)
         say(f"a_csa_{side}", card[f"a_csa_{side}"])
         say(f"c_in_{side}_pf", card[f"c_in_{side}"] * 1e12)
         say(f"ct_{side}_ff", card[f"ct_{side}"] * 1e15)
@@ -746,14 +797,14 @@ def report(card, csa, chain, temperature):
         say(f"rise_sensor_{side}_ns", fit["rise_sensor"] * 1e9)
         say(f"i0_{side}_pa", card[f"i0_{side}"] * 1e12)
         say(f"tau_r_{side}_us", card[f"tau_r_{side}"] * 1e6)
-        say(f"n_reset_{side}", card[f"tau_r_{side}"] * card[f"i0_{side}"] / (2 * thermal * card[f"cf_{side}"]))
+        say(f"n_reset_{side}", card[f"tau_r_{side}"] * card[f"i0_{side}"] / (2 * thermal * (card[f"cf_{side}"] + card[f"cx_{side}"])))
         say(f"v_in_{side}_mv", card[f"v_in_{side}"] * 1e3)
         say(f"a_follower_{side}", card[f"a_follower_{side}"])
         say(f"r_follower_{side}_ohm", fit["r_follower"])
         say(f"network_share_{side}", chain["loading"][side])
 
         # loop gain with the sensor, and its crossover from the pole
-        loop = card[f"a_csa_{side}"] * card[f"cf_{side}"] / (fit["input_total"] + sensor_capacitance(SENSOR.read_text()))
+        loop = card[f"a_csa_{side}"] * fit["cf"] / (fit["input_total"] + sensor_capacitance(SENSOR.read_text()))
         say(f"csa_{side}_loop_gain", loop)
         say(f"csa_{side}_crossover_mhz", loop / (2 * math.pi * card[f"tau_a_{side}"]) / 1e6)
     for name in SETTINGS:
@@ -790,7 +841,7 @@ def gain_split(card, csa, chain):
     """The model's G error at 0.62 and 0.51 in the matching bench's four terms, without mismatch."""
     sensor = sensor_capacitance(SENSOR.read_text())
     coupling = sensor_coupling(SENSOR.read_text())
-    charge_gain = {side: card[f"a_csa_{side}"] / (card[f"cf_{side}"] * (1 + card[f"a_csa_{side}"]) + csa[side]["input_total"] - card[f"cf_{side}"] + sensor)
+    charge_gain = {side: card[f"a_csa_{side}"] / (csa[side]["cf"] * (1 + card[f"a_csa_{side}"]) + csa[side]["input_total"] - csa[side]["cf"] + sensor)
                    for side in ("c", "nc")}
     for name, (code, nominal) in SPLIT.items():
         # difference stage from core to diff, with its input error added back

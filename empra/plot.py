@@ -78,7 +78,34 @@ def model(folder, output):
     print(f"wrote {output}")
 
 
-PLOTS = {plot.__name__: plot for plot in (event, pulses, spectrum, model)}
+def residual(folder, output):
+    """Shaped residual of 27 fC on both grids at G = 1, and the trigger on 8 fC, from the model and the transistors."""
+    from . import events
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5))
+    for kind, style in (("transistors", {"color": "tab:blue"}), ("model", {"color": "tab:orange", "linestyle": "--"})):
+        run = Path(folder) / kind
+        time, both, _ = events.trace(run, "both_g1", "quiet_g1")
+        single = events.pulse_peak(*events.trace(run, "single_g1", "quiet_g1")[:2])
+        upper.plot(time * 1e6, both / single * 100, label=kind, **style)
+        time, shape, trig = events.trace(run, "g0_8fc", "quiet_g0")
+        lower.plot(time * 1e6, shape * 1e3, label=f"shape, {kind}", **style)
+        lower.plot(time * 1e6, trig / trig.max() * 70, label=f"trig, {kind}", alpha=0.6, **style)
+    upper.set_ylabel("residual (% of single grid)")
+    upper.set_title("27 fC on both grids, G = 1")
+    upper.legend()
+    lower.set_xlim(0.5, 4)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("mV above baseline")
+    lower.set_title("8 fC at G = 0, threshold 35 mV (trig scaled)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+PLOTS = {plot.__name__: plot for plot in (event, pulses, spectrum, model, residual)}
 
 
 def main(argv=None):

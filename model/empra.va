@@ -15,6 +15,9 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     // charge amplifiers
     parameter real cf_c = 500e-15 from (0:inf);
     parameter real cf_nc = 500e-15 from (0:inf);
+    parameter real cx_c = 0, cx_nc = 0;
+    parameter real vx_c = 0.05 from (0:inf);
+    parameter real vx_nc = 0.05 from (0:inf);
     parameter real a_csa_c = 14e3 from (0:inf);
     parameter real a_csa_nc = 14e3 from (0:inf);
     parameter real c_in_c = 20e-12 from [0:inf);
@@ -62,9 +65,9 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     real n_c, n_nc, enable_c, enable_nc, follower_c, follower_nc, a_c, a_nc, crrc;
 
     analog begin
-        // reset slope factor from the small-step decay
-        n_c = tau_r_c * i0_c / (2 * $vt * cf_c);
-        n_nc = tau_r_nc * i0_nc / (2 * $vt * cf_nc);
+        // reset slope factor from the small-step decay, over the small-signal feedback capacitance
+        n_c = tau_r_c * i0_c / (2 * $vt * (cf_c + cx_c));
+        n_nc = tau_r_nc * i0_nc / (2 * $vt * (cf_nc + cx_nc));
 
         // gains at G, linear between the codes in the order of their nominal G
         if (g <= 0.109) begin
@@ -90,15 +93,16 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
             a_nc = a_nc_101 + (a_nc_111 - a_nc_101) * (g - 0.891) / 0.109;
         end
 
-        // charge amplifier, collecting chain
+        // charge amplifier, collecting chain, with a feedback charge that departs from Cf v by
+        // cx vx tanh(v / vx), because the transistors' gain moves by about 1% over 2 to 100 fC
         I(in_c, gnd) <+ c_in_c * ddt(V(in_c, gnd));
-        I(in_c, vo_c) <+ cf_c * ddt(V(in_c, vo_c));
+        I(in_c, vo_c) <+ ddt(cf_c * V(in_c, vo_c) + cx_c * vx_c * tanh(V(in_c, vo_c) / vx_c));
         I(vo_c, in_c) <+ i0_c * tanh(V(vo_c, in_c) / (2 * n_c * $vt));
         I(vo_c, gnd) <+ V(vo_c, gnd) - v_in_c + a_csa_c * (V(in_c, gnd) - v_in_c) + tau_a_c * ddt(V(vo_c, gnd));
 
         // charge amplifier, non-collecting chain
         I(in_nc, gnd) <+ c_in_nc * ddt(V(in_nc, gnd));
-        I(in_nc, vo_nc) <+ cf_nc * ddt(V(in_nc, vo_nc));
+        I(in_nc, vo_nc) <+ ddt(cf_nc * V(in_nc, vo_nc) + cx_nc * vx_nc * tanh(V(in_nc, vo_nc) / vx_nc));
         I(vo_nc, in_nc) <+ i0_nc * tanh(V(vo_nc, in_nc) / (2 * n_nc * $vt));
         I(vo_nc, gnd) <+ V(vo_nc, gnd) - v_in_nc + a_csa_nc * (V(in_nc, gnd) - v_in_nc) + tau_a_nc * ddt(V(vo_nc, gnd));
 

@@ -190,7 +190,7 @@ def test_gain_fit_on_ideal_amplifiers(tmp_path):
     text = model.fill((model.DECKS / "csa.sp").read_text(), {
         "GATES": "", "HEADER": tmp_path / "header.spice", "NETLIST": CASES / "ideal_channel.spice", "ROOT": ROOT,
         "VDD": 1.8, "WIRES": model.wire_loads(nodes), "CHARGE": "27e-15", "TEST_VOLTS": "0.054",
-        "LARGE": "50e-15", "SMALL": "1e-15", "DECAY_STOP": "40e-6"})
+        "LARGE": "50e-15", "SMALL": "1e-15", "DECAY_STOP": "40e-6", "CHARGE_LOW": "2e-15", "CHARGE_HIGH": "100e-15"})
     log = model.simulate(tmp_path, "csa", text)
     values = model.read_values(log, ["charge", "test_volts"])
 
@@ -230,3 +230,18 @@ def test_crosstalk_term_of_ideal_amplifiers():
     term = model.crosstalk(13.359e-12, 16700, 16700, charge_gain, charge_gain, 0.61954)
     assert term * 100 == pytest.approx(-0.1583, abs=0.002)
     assert model.crosstalk(13.359e-12, 16700, 16700, charge_gain, charge_gain, 1.0) == pytest.approx(0, abs=1e-12)
+
+
+def test_feedback_fit_reads_back_a_level_dependence():
+    print("500 fF plus 7 fF x 40 mV tanh(v / 40 mV), read back from three steps")
+    heights = np.array([0.004, 0.053, 0.197])
+    secants = 500e-15 + 7e-15 * np.tanh(heights / 0.04) / (heights / 0.04)
+    linear, extra, knee, rms = model.fit_feedback(heights, secants)
+    assert linear == pytest.approx(500e-15, rel=1e-3)
+    assert extra == pytest.approx(7e-15, rel=0.02)
+    assert knee == pytest.approx(0.04, rel=0.02)
+    assert rms < 1e-18
+    flat = model.fit_feedback(heights, np.full(3, 508e-15))
+    assert flat[0] + flat[1] == pytest.approx(508e-15, rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.fit_feedback([0.004, -0.05, 0.2], secants)

@@ -78,11 +78,11 @@ wrdata step.txt v(out_c) v(diff) v(xshaper.o1) v(shape) v(vth) v(trig)
 * small steps, whose pulses cross the threshold slowly
 alterparam step = @SMALL_STEP@
 reset
-tran 2n 4u 0 5n
+tran 2n 4u 0 10n
 wrdata trigger_small.txt v(shape) v(vth) v(trig)
 alterparam step = @MIDDLE_STEP@
 reset
-tran 2n 4u 0 5n
+tran 2n 4u 0 10n
 wrdata trigger_middle.txt v(shape) v(vth) v(trig)
 
 * threshold ramped down through the baseline

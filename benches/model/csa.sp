@@ -98,6 +98,20 @@ reset
 tran 1n 3u 0 4n
 wrdata step_test.txt v(xcsa.vo_c) v(xcsa.vo_nc)
 
+* the smallest and largest charges into the bare inputs, for the gain's dependence on level
+echo "charge_low = @CHARGE_LOW@"
+echo "charge_high = @CHARGE_HIGH@"
+alterparam q_test = 0
+alterparam test = 0
+alterparam q_in = @CHARGE_LOW@
+reset
+tran 1n 3u 0 4n
+wrdata step_low.txt v(xcsa.vo_c) v(xcsa.vo_nc)
+alterparam q_in = @CHARGE_HIGH@
+reset
+tran 1n 3u 0 4n
+wrdata step_high.txt v(xcsa.vo_c) v(xcsa.vo_nc)
+
 * a large step, where the reset runs at its full current
 echo "large_charge = @LARGE@"
 alterparam q_test = 0
