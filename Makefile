@@ -13,7 +13,7 @@ CONFIG := signoff/empra.toml
 RECORDS := benches/records.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split
+.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model model-events split-ideal fringe noise-split
 
 all: netlists layout
 
@@ -60,6 +60,15 @@ event: deps netlists layout
 model: deps netlists layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
 	$(PYTHON) -m empra.plot model build/model/spec/model/$(CORNER) doc/model.png
+
+# the model against the transistors on events outside its fit, with the residual and trigger plotted
+model-events: deps netlists layout
+	signoff sim $(CONFIG) model_events --corner $(CORNER) --samples 0 --out build/model-events
+	$(PYTHON) -m empra.plot residual build/model-events/spec/model_events/$(CORNER) doc/model_events.png
+
+# the matching bench with ideal charge amplifiers, for the crosstalk term of the G error split
+split-ideal: deps netlists layout
+	signoff sim $(RECORDS) split_ideal --corner tt --samples 0 --out build/split-ideal
 
 signoff: deps netlists layout
 	signoff run $(CONFIG)

@@ -165,10 +165,20 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
    * - T6
      - One charge step cannot separate Cf from the amplifier's gain, so a fit to one step would make the capacitor and loop-gain terms arbitrary.
      - minor
-     - The model bench takes Cf and the gain from two equal charges, once at the bare input and once with the sensor's known 23.25 pF added.
-     - Bench model, which prints the gain and the loop crossover: A of 35,000 to 39,000 and a one-pole crossover of 4.4 to 6.0 MHz, against 3.9 MHz from the stability bench at tt, whose amplifier has more than one pole.
+     - The model bench takes Cf and the gain from two equal charges into both inputs, once bare and once with the sensor joined. Both inputs move together, so the sensor adds 9.90 pF at each (1 nF in series with 10 pF), and the fit divides by that.
+     - Bench model, which prints the gain, the loop gain and the crossover with the sensor: A of 15,000 to 16,500, a loop gain of 165 to 227 and a one-pole crossover of 2.9 to 4.1 MHz over the corners, against 3.9 MHz from the stability bench at tt. A test fits ideal amplifiers of known A and Cf in the bench's own deck.
    * - T7
      - The CI budget priced the channel's runs only, and left out the core's samples, its layout checks, the model bench and the faults.
      - minor
      - The core's bench is one short transient, each model-bench corner is two block sessions and two events, and the faults are aimed at rows without samples.
      - CI's log and the README's time table: a clean clone ran CI in 606 s on 8 cores with 64 min of CPU, about 210 simulations in all (142 channel runs, of which 120 are matching and trigger samples, 6 fault reruns, and 60 chain-match runs). By CPU time a 2-core machine would take about 35 minutes, which was not run.
+   * - U1
+     - The model bench's loaded step puts charge into both inputs at once, so the sensor adds 9.90 pF at each, but the gain fit divided by the 23.25 pF of one input alone. A came out 2.35 times too high (39,200 at tt), and the model's charge deficit and crosstalk as much too low.
+     - serious
+     - The fit divides by the capacitance that the joined step adds. A is 16,700 at tt, and 27 fC into in_c alone moves in_c by -3.09 uV for a 52.7 mV step, which is A = 17,000.
+     - The gain fit's test on ideal amplifiers of A = 16,700 and Cf = 500 fF in the model bench's own deck, and bench model at three corners.
+   * - U2
+     - The model's split of the G error and the matching bench's named different quantities alike, and the crosstalk of the two did not reconcile.
+     - serious
+     - One set of definitions for both benches, given in the datasheet. The crosstalk term was tested on the matching bench with ideal charge amplifiers of A = 16,700: it read -0.1582% at 0.62 and -0.2305% at 0.51, where the formula gives -0.1583% and -0.2306%.
+     - `make split-ideal` (benches/split_ideal.sp), and the model's split against the matching bench's without mismatch in the datasheet.

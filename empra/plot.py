@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -90,7 +91,8 @@ def residual(folder, output):
         upper.plot(time * 1e6, both / single * 100, label=kind, **style)
         time, shape, trig = events.trace(run, "g0_8fc", "quiet_g0")
         lower.plot(time * 1e6, shape * 1e3, label=f"shape, {kind}", **style)
-        lower.plot(time * 1e6, trig / trig.max() * 70, label=f"trig, {kind}", alpha=0.6, **style)
+        high = float(np.median(trig[trig > trig.max() / 2]))
+        lower.plot(time * 1e6, trig / high * 70, label=f"trig, {kind}", alpha=0.6, **style)
     upper.set_ylabel("residual (% of single grid)")
     upper.set_title("27 fC on both grids, G = 1")
     upper.legend()

@@ -2,7 +2,7 @@
 
 EMPRA reads both anode grids of a co-planar grid CdZnTe sensor. Each grid is AC-coupled through 1 nF to its own charge-sensitive amplifier with a continuous reset. The two amplifiers' buffered outputs feed a difference amplifier whose output is c - G nc, with G switched between 1, 0.62, 0.51 and 0. A CR-RC² shaper (three real poles at 1 us) forms a positive pulse on the baseline, and a continuous-time comparator drives trig high while the pulse is above vth. One bench current of 10 uA biases the whole channel.
 
-The two charge amplifiers are drawn as one common-centroid core. A behavioural model of the whole channel in Verilog-A follows the transistors within 0.31%. Every figure in this sheet comes from the sign-off run of this release (`make signoff`, with `signoff run signoff/csa_pair.toml` for the core's own rows), in which the core is simulated from its extracted layout and the other four cells from their schematics, unless its table names another run.
+The two charge amplifiers are drawn as one common-centroid core. A behavioural model of the whole channel in Verilog-A follows the transistors within 1% from 2 to 100 fC, at every code it is compared at, and within 20 ns in the trigger's timing. Every figure in this sheet comes from the sign-off run of this release (`make signoff`, with `signoff run signoff/csa_pair.toml` for the core's own rows), in which the core is simulated from its extracted layout and the other four cells from their schematics, unless its table names another run.
 
 ## Pins
 
@@ -80,14 +80,18 @@ Without mismatch, at tt, the residual is 0.08% on the extracted core (`signoff s
 
 ### Split of the G error
 
-The matching bench splits each G error into four terms, from the same runs and the same mismatch draw as the error itself. The steps are read at the collecting pulse's shaped peak.
+The matching bench splits each G error into four terms, from the same runs and the same mismatch draw as the error itself. The model bench splits its own G error into the same four terms without mismatch, so that the two can be set side by side. Each term is defined below, with g the ratio of the difference stage's two gains and F = 0.5 the share of diff fed back to its inverting input. The four add to the G error to first order.
 
-| Term | Read from |
-|---|---|
-| Capacitor ratio | The two charge amplifiers' core output steps, each for 27 fC through its own test capacitor. It holds Ct/Cf of each chain and the amplifiers' own loop gain, which one step cannot separate. |
-| Resistor ratio | The difference stage's two gains, solved from both runs with the amplifier's input error added back. It holds the followers' output resistance in series with the network. |
-| Loop gain | The difference amplifier's input error over its output step, in the two runs. The collecting pulse moves both of its inputs, so the term holds its common-mode error too. |
-| Crosstalk | The other chain's core step, through the sensor's inter-grid capacitance and the amplifiers' finite gain. |
+| Term | Definition | Matching bench | Model bench |
+|---|---|---|---|
+| Capacitor ratio | v_nc/v_c - 1, the two core output steps for equal charge through each chain's own test capacitor | Both test-pulse runs, read at the collecting pulse's shaped peak | Ct times the charge gain A/(Cf(1 + A) + C_T) of each chain, with the sensor's 23.25 pF in C_T |
+| Resistor ratio | g/G - 1, with each gain taken from core output to diff and the amplifier's input error e added back as e/F | Solved from both runs | Each follower's gain times the difference stage's DC gain from that input at the code, with e from the same DC run |
+| Loop gain | e_c/(F·d_c) - e_nc/(F·d_nc), with d the diff step of each run | Both runs | The DC runs of each input |
+| Crosstalk | g·x_c - x_nc/g, with x the other core's step over the pulsed core's | Both runs | x = C_x·(other chain's charge gain)/A, where C_x = 13.35 pF is the charge that the sensor puts into one held input per volt on the other |
+
+Both capacitor ratios hold the charge amplifiers' own loop gain, which one step cannot separate from Cf. Both resistor ratios hold the followers' gain and output resistance, because the gains are taken from the core outputs.
+
+The crosstalk definition was checked on the matching bench itself, with its two charge amplifiers replaced by ideal voltage gains of A = 16,700, with Cf = Ct = 500 fF and 17 pF at each input (benches/split_ideal.sp, run by `signoff sim benches/records.toml split_ideal --corner tt --samples 0`). The bench read a crosstalk term of -0.1582% at 0.62 and -0.2305% at 0.51, and the formula gives -0.1583% and -0.2306% from the same A and the bench's own g. Its capacitor ratio read 0.0000%, as two identical amplifiers must give.
 
 Each cell gives the mean and 3 sigma over the 20 samples of the sign-off run at that corner (`python3 -m empra.splittable build/signoff/empra/spec/matching`).
 
@@ -144,40 +148,78 @@ The schematic column comes from the same sign-off configuration without the core
 
 ## Model
 
-model/empra.va is a continuous-time Verilog-A model of the whole channel, compiled by OpenVAF. Its ports are the channel's (in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, and a ground), and G, the supply and every block figure are parameters. Each chain is a charge amplifier of finite gain A with one pole, its feedback capacitor Cf and its own input capacitance, so that the sensor model's charge division happens at its input as at the transistors'. The reset discharges at I0·tanh(v/(2·n·UT)), the follower has its gain, and the difference stage forms a_c·v_c - a_nc(G)·v_nc with one pole. The shaper is K·s·tau1/((1 + s·tau1)(1 + s·tau2)(1 + s·tau3)) on the baseline v_bl, and the trigger is a tanh of shape - vth - v_os with one pole.
+model/empra.va is a continuous-time Verilog-A model of the whole channel, compiled by OpenVAF. Its ports are the channel's (in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, and a ground), and G, the supply and every block figure are parameters. Each chain is a charge amplifier of finite gain A with one pole and its own input capacitance, so that the sensor model's charge division happens at its input as at the transistors'. Its feedback charge is Cf·v + cx·vx·tanh(v/vx), because the transistors' charge gain moves by 1.4% between 2 and 100 fC. The reset discharges at I0·tanh(v/(2·n·UT)), and the follower has its gain. The difference stage forms a_c·v_c - a_nc·v_nc, each path through its own pole, with a_c and a_nc fitted at all eight codes and interpolated linearly in G between the codes' nominal values (0, 0.109, 0.382, 0.491, 0.509, 0.618, 0.891 and 1), so G can be set anywhere from 0 to 1 on the model card. The shaper is K·s·tau1/((1 + s·tau1)(1 + s·tau2)(1 + s·tau3)) on the baseline v_bl. The trigger is a lag into an integrator that limits at 1 mV input-referred, then a tanh decision with one output pole, so its delay grows as the overdrive falls, as the comparator's does.
 
-The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges injected at the bare input and with the sensor's 23.25 pF added, because one step fixes only their product. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter.
+The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges into the bare inputs and with the sensor joined, because one step fixes only their product. Both inputs take the charge at once, so the 14 pF between the grids carries almost nothing, and the sensor adds its 1 nF in series with 10 pF (9.90 pF) at each input. A is that capacitance over the change of q/v between the two steps. Bare steps of 2 and 100 fC give cx and vx. The skew between the difference stage's two paths is fitted to the difference output during the joined step at G = 1. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter. The trigger's offset, lag and integration time are fitted together to its firing times on three shaped steps (about 45, 63 and 200 mV) and on the slow threshold ramp.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cf, chain c / nc (fF) | 508.9 / 508.6 | 574.9 / 574.6 | 448.7 / 448.5 |
+| Cf at 27 fC, chain c / nc (fF) | 508.3 / 508.0 | 574.3 / 574.0 | 448.1 / 447.8 |
+| Cf, cx, vx of chain c (fF, fF, mV) | 506.7, 6.9, 12.7 | 573.1, 3.9, 14.1 | 445.8, 11.1, 12.4 |
 | Ct, chain c (fF) | 493.6 | 560.8 | 431.4 |
-| A, charge amplifier c | 39,200 | 38,700 | 35,300 |
+| A, charge amplifier c / nc | 16,710 / 16,680 | 16,470 / 16,450 | 15,050 / 15,020 |
 | Own input capacitance (pF) | 16.95 | 17.38 | 16.66 |
-| Loop crossover with the sensor (MHz) | 5.1 | 6.0 | 4.4 |
-| I0 (pA) | 125.6 | 119.1 | 158.9 |
+| Loop gain and crossover with the sensor (MHz) | 206, 3.45 | 227, 4.05 | 165, 2.93 |
+| I0 (pA) | 125.5 | 119.0 | 158.7 |
 | Reset decay tau_r (us) | 136.8 | 125.8 | 98.7 |
-| Follower gain | 0.974 | 0.975 | 0.972 |
+| Follower gain, c / nc | 0.9736 / 0.9734 | 0.9753 / 0.9752 | 0.9715 / 0.9712 |
 | a_c / a_nc at G = 1 | 0.9875 / 0.9869 | 0.9889 / 0.9882 | 0.9862 / 0.9846 |
-| a_nc at G = 0.62 / 0.51 | 0.6128 / 0.5054 | 0.6133 / 0.5057 | 0.6119 / 0.5047 |
+| a_nc at the codes 110 / 100 | 0.6128 / 0.5054 | 0.6133 / 0.5057 | 0.6119 / 0.5047 |
+| Difference pole, c path, and skew of the nc path (ns) | 48.0, +1.01 | 48.1, +0.80 | 48.1, +1.45 |
 | Shaper gain K | 16.72 | 16.69 | 16.75 |
 | tau1 / tau2 / tau3 (us) | 1.00 / 0.83 / 1.34 | 1.23 / 1.00 / 1.68 | 0.78 / 0.68 / 1.02 |
 | Baseline v_bl (mV) | 479.2 | 456.6 | 499.1 |
-| Trigger offset v_os (mV) | 0.14 | 0.19 | -0.01 |
+| Trigger offset, lag, integration time (mV, ns, ns) | -0.54, 37.9, 936 | -0.45, 42.0, 789 | -0.74, 32.5, 1089 |
 
 | Shaped peak, 27 fC | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
-| CPG event at G = 1, transistors / model (mV) | 208.39 / 207.83 | 184.95 / 184.56 | 234.87 / 234.15 | |
-| Model against transistors (%) | -0.27 | -0.21 | -0.31 | within 3 |
-| Single grid at G = 0, model against transistors (%) | -0.19 | -0.19 | -0.30 | |
+| CPG event at G = 1, transistors / model (mV) | 208.39 / 207.25 | 184.95 / 184.12 | 234.87 / 233.26 | |
+| Model against transistors (%) | -0.54 | -0.45 | -0.69 | within 3 |
+| Single grid at G = 0, model against transistors (%) | -0.52 | -0.42 | -0.81 | |
+
+These come from `signoff sim signoff/empra.toml model --corner X --samples 0` at each corner, on the working tree of this release. Before the gain fit used the capacitance that the joined step really adds, the same row read -0.27%, -0.21% and -0.31%. The corrected gain, 2.35 times lower, adds about 0.28% to the model's charge deficit with the sensor, and the row moved by about as much. Each corner of the model bench takes about 4.2 minutes of CPU, 3 of them in the block runs.
 
 ![Model and transistors](model.png)
 
-The CPG event at tt on the transistors and on the model (model bench of the sign-off run). Each corner of the model bench takes about 70 s of CPU.
+The CPG event at tt on the transistors and on the model (model bench of the sign-off run).
 
-The loop crossover is that of the model's one pole, fitted to the rise with the sensor attached. The stability bench finds the charge amplifier's unity-gain frequency at 3.9 MHz at tt, because the real amplifier has more than one pole. The I0 here is the asymptote of the tanh, and lies above the decay bench's figure, which is read from the slope after a 20 fC step.
+The model's loop gain with the sensor is A·Cf/C_T with the 23.25 pF that the sensor adds at one input while the other is held, as in the stability bench. Its crossover is that of the model's one pole, fitted to the loaded rise. At tt the stability bench's probe finds the crossover at 3.9 MHz against the model's 3.45 MHz, and a return ratio of 35.5 at 100 kHz and 3.9 at 1 MHz against the model's 34.1 and 3.5. Below 50 kHz the probe's return ratio levels off at about 90 (at 5 to 20 kHz), while the model's one pole gives 130 to 200, so the model's amplifier holds the charge gain of a step but not the loop's shape at low frequencies. The step's A was checked directly: 27 fC into in_c alone with the sensor joined moves in_c by -3.09 uV for a 52.7 mV step, which is A = 17,000. The I0 here is the asymptote of the tanh, and lies above the decay bench's figure, which is read from the slope after a 20 fC step.
 
-Without mismatch the model also splits its G error. At tt it puts the error at 0.62 at -0.25% (capacitor ratio +0.08%, resistor ratio -0.27%, loop gain 0.00%, crosstalk -0.07%), against -0.16% from the matching bench without mismatch. Its terms come from DC runs of the difference stage, which see neither the two paths' settling nor the common-mode error.
+Without mismatch the model splits its G error into the matching bench's four terms. At tt the two read as below (model bench, and `signoff sim` of the matching bench with `--samples 0`).
+
+| Term (%) | 0.62, matching bench | 0.62, model | 0.51, matching bench | 0.51, model |
+|---|---|---|---|---|
+| Capacitor ratio | +0.053 | +0.084 | +0.050 | +0.084 |
+| Resistor ratio | -0.084 | -0.224 | +0.079 | -0.052 |
+| Loop gain | -0.067 | -0.068 | -0.067 | -0.068 |
+| Crosstalk | -0.011 | -0.157 | -0.026 | -0.228 |
+| Sum | -0.109 | -0.365 | +0.036 | -0.263 |
+
+The loop-gain terms agree. The model's crosstalk is that of the sensor alone, checked on ideal amplifiers above. The transistors' is fourteen times smaller at 0.62, because the core couples its own chains as well: 27 fC into in_c alone moves vo_nc by 45 uV for a 52.7 mV step, where the sensor alone would give 82 uV, and a test pulse through Ct_c moves in_c by +1.41 uV, against the sign of the charge. The extracted core holds 0.74 fF between the c test node and in_nc, 0.28 fF between vo_c and in_nc and 1.86 fF between the c fold node and in_nc, none of which the model has. The resistor terms differ by about 0.13% at both codes, which is not explained here. With both, the model's sum of terms lies 0.26% below the bench's at 0.62 and 0.30% below at 0.51.
+
+### Events outside the fit
+
+The model_events bench (`python3 -m empra.events`, a command bench of the sign-off run) makes the same fit as the model bench, then runs twelve events on the transistors in one ngspice session and the same events on the model: 2, 8, 27 and 100 fC on the collecting grid at G = 0 with a quiet twin, the CPG event at the codes 111, 101, 110 and 100, 27 fC on both grids and on the collecting grid alone at G = 1 with a quiet twin, and the trigger's firing time on 8 fC with the threshold 35 mV above the baseline. The residual is read as the matching bench reads it. Its rows are the project's own, in signoff/empra.targets.toml.
+
+| Figure | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|
+| 2 fC at G = 0, model against transistors (%) | -0.26 | -0.30 | -0.42 | within 1 |
+| 8 fC (%) | -0.53 | -0.51 | -0.78 | within 1 |
+| 27 fC (%) | -0.58 | -0.43 | -0.83 | within 1 |
+| 100 fC (%) | -0.51 | -0.32 | -0.71 | within 1 |
+| CPG event at G = 1 / 0.891 / 0.618 / 0.509 (%) | -0.54 / -0.54 / -0.51 / -0.50 | -0.45 / -0.45 / -0.43 / -0.43 | -0.69 / -0.69 / -0.68 / -0.68 | within 1 |
+| Residual at G = 1, transistors / model (% of the single-grid peak) | 0.081 / 0.079 | 0.062 / 0.058 | 0.196 / 0.196 | |
+| Residual error over its allowance | -0.08 | -0.17 | -0.00 | within 1 |
+| Trigger on 8 fC, transistors' firing time from the event (ns) | 1205 | 1528 | 941 | |
+| Trigger, model against transistors (ns) | -1.3 | +5.9 | +2.7 | within 20 |
+
+The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.8 minutes of CPU: 3.4 in the fit, 1.3 in the twelve transistor events and 0.3 s in the model's, so the model runs the events about 300 times faster.
+
+![Residual and trigger, model and transistors](model_events.png)
+
+The residual of 27 fC on both grids at G = 1, and the 8 fC pulse with its trigger, at tt (model_events at tt, plotted by `make model-events`). The transistors' residual is a fast pulse that the shaper turns into a bump near 1 us after the event, which the model now has through the 1.0 ns skew of its nc path.
+
+The first cut of this bench, before the feedback charge depended on level, put the model 1.46% high on 2 fC and 1.00% low on 100 fC at ff_hot (0.73% and -0.70% at tt), so the 2 fC row missed at ff_hot.
 
 ## Faults
 
