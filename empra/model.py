@@ -693,6 +693,14 @@ def fit_chain(folder, header, netlist, vdd, csa):
     say("shaper_fit_residual_pct", rms * 100, 3)
     if rms > SHAPER_RESIDUAL:
         raise ModelError(f"the shaper's step fits the three-pole response only to {rms:.2%}")
+
+    # Scale K so that the fitted pulse peaks where the shaper's own does, because every
+    # comparison is of peaks and the least-squares fit leaves the top about 0.3% low.
+    scale = float(np.max(output) / np.max(shaper_response(grid, drive, gain, tau1, tau2, tau3)))
+    say("shaper_peak_scale", scale, 6)
+    if not 0.97 < scale < 1.03:
+        raise ModelError(f"the fitted shaper misses the step's peak by {scale - 1:.2%}")
+    gain *= scale
     fitted.update(k_shaper=gain, k_stage1=stage1, tau1=tau1, tau2=tau2, tau3=tau3, v_bl=values["baseline"])
 
     # trigger: width from the ramp, output pole from the step's edge
