@@ -28,7 +28,7 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 | Power at tt | 3.5 mW or less | 2.33 mW | tt | extracted core |
 | Reset decay time constant | 50 us or more | 94 us | ff_hot | extracted core |
 | Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.9 / 61.4 / 75.8 degrees | tt, ff_hot, ff_hot | extracted core |
-| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.69% | ff_hot | model, and transistors with the extracted core |
+| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.29% | ff_hot | model, and transistors with the extracted core |
 | Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.29% | ff_hot, 3 sigma | extracted core alone |
 | Peaking time (stretch row) | 1.6 to 2.4 us | 2.60 us, missed | ss_cold | extracted core |
 | ENC at G = 1 (stretch row) | 1400 e- or less | 1480 e-, missed | ff_hot | extracted core |
@@ -72,8 +72,8 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the la
 | Measurement | CPU time |
 |---|---|
 | One matching run at tt with mismatch (six events and their quiet twins, `signoff sim` with the extracted core) | 34 s |
-| Model bench at tt (block runs, fit and both events, `signoff sim`) | 250 s |
-| Model against the transistors on twelve events at tt (model_events: block runs, fit, transistor and model events, `signoff sim`) | 286 s |
+| Model bench at tt (block runs, fit and both events, `signoff sim`) | 226 s |
+| Model against the transistors on twelve events at tt (model_events: block runs, fit, transistor and model events, `signoff sim`) | 272 s |
 | Stability bench at tt (twelve loop runs, `signoff sim`) | 62 s |
 | Whole sign-off run of signoff/empra.toml, both circuit faults included | 513 s on 8 cores, 58 min of CPU |
 | Whole sign-off run of signoff/csa_pair.toml (DRC, LVS, extraction, 60 chain-match runs and the layout fault) | 53 s on 8 cores, 3.7 min of CPU |

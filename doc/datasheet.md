@@ -150,7 +150,7 @@ The schematic column comes from the same sign-off configuration without the core
 
 model/empra.va is a continuous-time Verilog-A model of the whole channel, compiled by OpenVAF. Its ports are the channel's (in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, and a ground), and G, the supply and every block figure are parameters. Each chain is a charge amplifier of finite gain A with one pole and its own input capacitance, so that the sensor model's charge division happens at its input as at the transistors'. Its feedback charge is Cf·v + cx·vx·tanh(v/vx), because the transistors' charge gain moves by 1.4% between 2 and 100 fC. The reset discharges at I0·tanh(v/(2·n·UT)), and the follower has its gain. The difference stage forms a_c·v_c - a_nc·v_nc, each path through its own pole, with a_c and a_nc fitted at all eight codes and interpolated linearly in G between the codes' nominal values (0, 0.109, 0.382, 0.491, 0.509, 0.618, 0.891 and 1), so G can be set anywhere from 0 to 1 on the model card. The shaper is K·s·tau1/((1 + s·tau1)(1 + s·tau2)(1 + s·tau3)) on the baseline v_bl. The trigger is a lag into an integrator that limits at 1 mV input-referred, then a tanh decision with one output pole, so its delay grows as the overdrive falls, as the comparator's does.
 
-The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges into the bare inputs and with the sensor joined, because one step fixes only their product. Both inputs take the charge at once, so the 14 pF between the grids carries almost nothing, and the sensor adds its 1 nF in series with 10 pF (9.90 pF) at each input. A is that capacitance over the change of q/v between the two steps. Bare steps of 2 and 100 fC give cx and vx. The skew between the difference stage's two paths is fitted to the difference output during the joined step at G = 1. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter. The trigger's offset, lag and integration time are fitted together to its firing times on three shaped steps (about 45, 63 and 200 mV) and on the slow threshold ramp.
+The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges into the bare inputs and with the sensor joined, because one step fixes only their product. Both inputs take the charge at once, so the 14 pF between the grids carries almost nothing, and the sensor adds its 1 nF in series with 10 pF (9.90 pF) at each input. A is that capacitance over the change of q/v between the two steps. Bare steps of 2 and 100 fC give cx and vx. The skew between the difference stage's two paths is fitted to the difference output during the joined step at G = 1. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter, and K is then scaled by 0.25 to 0.40% so that the fitted pulse keeps the shaper's own peak. The trigger's offset, lag and integration time are fitted together to its firing times on three shaped steps (about 45, 63 and 200 mV) and on the slow threshold ramp.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -166,22 +166,22 @@ The model bench (`python3 -m empra.model`, a command bench of the sign-off run) 
 | a_c / a_nc at G = 1 | 0.9875 / 0.9869 | 0.9889 / 0.9882 | 0.9862 / 0.9846 |
 | a_nc at the codes 110 / 100 | 0.6128 / 0.5054 | 0.6133 / 0.5057 | 0.6119 / 0.5047 |
 | Difference pole, c path, and skew of the nc path (ns) | 48.0, +1.01 | 48.1, +0.80 | 48.1, +1.45 |
-| Shaper gain K | 16.72 | 16.69 | 16.75 |
+| Shaper gain K | 16.77 | 16.73 | 16.81 |
 | tau1 / tau2 / tau3 (us) | 1.00 / 0.83 / 1.34 | 1.23 / 1.00 / 1.68 | 0.78 / 0.68 / 1.02 |
 | Baseline v_bl (mV) | 479.2 | 456.6 | 499.1 |
 | Trigger offset, lag, integration time (mV, ns, ns) | -0.54, 37.9, 936 | -0.45, 42.0, 789 | -0.74, 32.5, 1089 |
 
 | Shaped peak, 27 fC | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
-| CPG event at G = 1, transistors / model (mV) | 208.39 / 207.25 | 184.95 / 184.12 | 234.87 / 233.26 | |
-| Model against transistors (%) | -0.54 | -0.45 | -0.69 | within 3 |
-| Single grid at G = 0, model against transistors (%) | -0.52 | -0.42 | -0.81 | |
+| CPG event at G = 1, transistors / model (mV) | 208.39 / 207.91 | 184.95 / 184.58 | 234.87 / 234.18 | |
+| Model against transistors (%) | -0.23 | -0.20 | -0.29 | within 3 |
+| Single grid at G = 0, model against transistors (%) | -0.20 | -0.17 | -0.42 | |
 
-These come from `signoff sim signoff/empra.toml model --corner X --samples 0` at each corner, on the working tree of this release. Before the gain fit used the capacitance that the joined step really adds, the same row read -0.27%, -0.21% and -0.31%. The corrected gain, 2.35 times lower, adds about 0.28% to the model's charge deficit with the sensor, and the row moved by about as much. Each corner of the model bench takes about 4.2 minutes of CPU, 3 of them in the block runs.
+These come from `signoff sim signoff/empra.toml model --corner X --samples 0` at each corner, on the working tree of this release. Before the gain fit used the capacitance that the joined step really adds, the same row read -0.27%, -0.21% and -0.31%. The corrected gain, 2.35 times lower, adds about 0.28% to the model's charge deficit with the sensor, and scaling K to the shaper's own peak gives back about 0.3%. Each corner of the model bench takes about 3.8 minutes of CPU, most of it in the block runs.
 
 ![Model and transistors](model.png)
 
-The CPG event at tt on the transistors and on the model (model bench of the sign-off run).
+The CPG event at tt on the transistors and on the model (`signoff sim` of the model bench at tt on the working tree of this release, plotted by `make model`).
 
 The model's loop gain with the sensor is A·Cf/C_T with the 23.25 pF that the sensor adds at one input while the other is held, as in the stability bench. Its crossover is that of the model's one pole, fitted to the loaded rise. At tt the stability bench's probe finds the crossover at 3.9 MHz against the model's 3.45 MHz, and a return ratio of 35.5 at 100 kHz and 3.9 at 1 MHz against the model's 34.1 and 3.5. Below 50 kHz the probe's return ratio levels off at about 90 (at 5 to 20 kHz), while the model's one pole gives 130 to 200, so the model's amplifier holds the charge gain of a step but not the loop's shape at low frequencies. The step's A was checked directly: 27 fC into in_c alone with the sensor joined moves in_c by -3.09 uV for a 52.7 mV step, which is A = 17,000. The I0 here is the asymptote of the tanh, and lies above the decay bench's figure, which is read from the slope after a 20 fC step.
 
@@ -203,23 +203,23 @@ The model_events bench (`python3 -m empra.events`, a command bench of the sign-o
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| 2 fC at G = 0, model against transistors (%) | -0.26 | -0.30 | -0.42 | within 1 |
-| 8 fC (%) | -0.53 | -0.51 | -0.78 | within 1 |
-| 27 fC (%) | -0.58 | -0.43 | -0.83 | within 1 |
-| 100 fC (%) | -0.51 | -0.32 | -0.71 | within 1 |
-| CPG event at G = 1 / 0.891 / 0.618 / 0.509 (%) | -0.54 / -0.54 / -0.51 / -0.50 | -0.45 / -0.45 / -0.43 / -0.43 | -0.69 / -0.69 / -0.68 / -0.68 | within 1 |
+| 2 fC at G = 0, model against transistors (%) | +0.06 | -0.05 | -0.02 | within 1 |
+| 8 fC (%) | -0.22 | -0.26 | -0.39 | within 1 |
+| 27 fC (%) | -0.26 | -0.18 | -0.44 | within 1 |
+| 100 fC (%) | -0.20 | -0.07 | -0.32 | within 1 |
+| CPG event at G = 1 / 0.891 / 0.618 / 0.509 (%) | -0.23 / -0.23 / -0.19 / -0.18 | -0.20 / -0.20 / -0.18 / -0.18 | -0.30 / -0.30 / -0.28 / -0.28 | within 1 |
 | Residual at G = 1, transistors / model (% of the single-grid peak) | 0.081 / 0.079 | 0.062 / 0.058 | 0.196 / 0.196 | |
 | Residual error over its allowance | -0.08 | -0.17 | -0.00 | within 1 |
 | Trigger on 8 fC, transistors' firing time from the event (ns) | 1205 | 1528 | 941 | |
-| Trigger, model against transistors (ns) | -1.3 | +5.9 | +2.7 | within 20 |
+| Trigger, model against transistors (ns) | -1.5 | +0.4 | +2.7 | within 20 |
 
-The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.8 minutes of CPU: 3.4 in the fit, 1.3 in the twelve transistor events and 0.3 s in the model's, so the model runs the events about 300 times faster.
+The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.5 minutes of CPU: about 2.7 in the block runs and the fit, 1.6 in the twelve transistor events (one ngspice session) and 0.3 s in the model's, so the model runs the events about 300 times faster.
 
 ![Residual and trigger, model and transistors](model_events.png)
 
 The residual of 27 fC on both grids at G = 1, and the 8 fC pulse with its trigger, at tt (model_events at tt, plotted by `make model-events`). The transistors' residual is a fast pulse that the shaper turns into a bump near 1 us after the event, which the model now has through the 1.0 ns skew of its nc path.
 
-The first cut of this bench, before the feedback charge depended on level, put the model 1.46% high on 2 fC and 1.00% low on 100 fC at ff_hot (0.73% and -0.70% at tt), so the 2 fC row missed at ff_hot.
+The figures above are the third version of the model. The first put the model 1.46% high on 2 fC and 1.00% low on 100 fC at ff_hot (0.73% and -0.70% at tt), so two rows missed at ff_hot. The feedback charge's dependence on level and the nc follower's static share brought every figure within 1%, the worst -0.83% on 27 fC at ff_hot, with a level offset of -0.3 to -0.6% at every charge. Scaling K to the shaper's own peak then took out 0.3% of that offset.
 
 ## Faults
 
