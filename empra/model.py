@@ -44,7 +44,8 @@ NOMINAL_G = {code: sum(share * pin for share, pin in zip(BRANCHES, pins)) for co
 SPLIT = {"g062": ("110", 0.62), "g051": ("100", 0.51)}
 # Share of diff fed back to the difference amplifier's inverting input, the same at every code.
 FEEDBACK = 0.5
-TRIGGER_STEPS = (0.011, 0.016)
+# shaped peaks above the baseline of the two slow trigger runs, 11 and 32 mV over the threshold
+TRIGGER_PEAKS = (0.046, 0.067)
 # the trigger's first stage, input-referred: the level at which it limits, and a fit's starting point
 V_CLAMP = 1e-3
 TRIGGER_RESIDUAL = 10e-9
@@ -645,7 +646,7 @@ def fit_chain(folder, header, netlist, vdd, csa):
         "SOURCE_C": f"{source_c:.9g}", "SOURCE_NC": f"{source_nc:.9g}",
         "R_C": f"{csa['c']['r_follower']:.6g}", "R_NC": f"{csa['nc']['r_follower']:.6g}",
         "SETTINGS": settings_block(vdd, source_c, source_nc), "STEP": STEP_VOLTS,
-        "SMALL_STEP": TRIGGER_STEPS[0], "MIDDLE_STEP": TRIGGER_STEPS[1]})
+        "SMALL_PEAK": TRIGGER_PEAKS[0], "MIDDLE_PEAK": TRIGGER_PEAKS[1]})
     log = simulate(folder, "chain", text)
     names = [f"g{code}_{case}_{node}" for code in SETTINGS for case in ("base", "c", "nc") for node in ("diff", "out_c", "out_nc", "error")]
     values = read_values(log, names + ["baseline", "step_volts"])

@@ -59,6 +59,7 @@ alter vgc dc = @VDD@
 op
 let baseline = v(shape)
 print baseline
+set base = $&baseline
 let level = v(shape) + 0.035
 set threshold = $&level
 let level = v(shape) + 0.015
@@ -75,12 +76,18 @@ reset
 tran 2n 14u 0 10n
 wrdata step.txt v(out_c) v(diff) v(xshaper.o1) v(shape) v(vth) v(trig)
 
-* small steps, whose pulses cross the threshold slowly
-alterparam step = @SMALL_STEP@
+* Small steps, whose pulses cross the threshold slowly, are sized from the large step's
+* own peak so that a block slip that moves the shaper's gain still leaves them firing.
+meas tran top_volts max v(shape) from=1u to=14u
+let level = @STEP@ * @SMALL_PEAK@ / (top_volts - $base)
+set small_step = $&level
+let level = @STEP@ * @MIDDLE_PEAK@ / (top_volts - $base)
+set middle_step = $&level
+alterparam step = $small_step
 reset
 tran 2n 4u 0 10n
 wrdata trigger_small.txt v(shape) v(vth) v(trig)
-alterparam step = @MIDDLE_STEP@
+alterparam step = $middle_step
 reset
 tran 2n 4u 0 10n
 wrdata trigger_middle.txt v(shape) v(vth) v(trig)
