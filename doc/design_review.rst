@@ -156,7 +156,7 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
      - A slip in a block moves the model and the transistors alike, because the model takes its parameters from block runs, so a fault aimed at the model's row would catch nothing. A slip in csa_pair's schematic reaches no simulation of the channel.
      - serious
      - One fault halves the shaper's input capacitor and is aimed at the gain row. The other swaps the charge amplifiers' outputs at the difference amplifier in the channel netlist, which no block run passes through, and is aimed at the model's row.
-     - The two [[fault]] entries of signoff/empra.toml: the halved capacitor gives 3.94 mV/fC at tt against 6.4 at least, the swapped inputs -199.7% against 3%, and the model bench's shaper gain falls from 16.72 to 8.34 under the first.
+     - The two [[fault]] entries of signoff/empra.toml: the halved capacitor gives 3.94 mV/fC at tt against 6.4 at least, the swapped inputs -199.7% against 3%, and the model bench's shaper gain falls from 16.77 to 8.36 under the first.
    * - T5
      - The model bench has no mismatch, and a block deck draws its mismatch in another order than the channel, so no other bench can split a sample's G error.
      - serious

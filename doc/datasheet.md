@@ -211,7 +211,7 @@ The model_events bench (`python3 -m empra.events`, a command bench of the sign-o
 | Residual at G = 1, transistors / model (% of the single-grid peak) | 0.081 / 0.079 | 0.062 / 0.058 | 0.196 / 0.196 | |
 | Residual error over its allowance | -0.08 | -0.17 | -0.00 | within 1 |
 | Trigger on 8 fC, transistors' firing time from the event (ns) | 1205 | 1528 | 941 | |
-| Trigger, model against transistors (ns) | -1.5 | +0.4 | +2.7 | within 20 |
+| Trigger, model against transistors (ns) | -1.5 | +0.1 | +2.7 | within 20 |
 
 The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.5 minutes of CPU: about 2.7 in the block runs and the fit, 1.6 in the twelve transistor events (one ngspice session) and 0.3 s in the model's, so the model runs the events about 300 times faster.
 
@@ -231,7 +231,7 @@ Three slips are planted in copies of the project by the sign-off runs, and each 
 | Shaper input capacitor halved | The shaper's input capacitor drawn at 38.73 um square in place of 54.77 um | The gain row at G = 0 (signoff/empra.toml) | 3.94 mV/fC at tt, against 6.4 at least |
 | Difference inputs swapped | The channel netlist joins out_nc to the difference amplifier's c input and out_c to its nc input | The model's row (signoff/empra.toml) | -199.7% at tt |
 
-The core is simulated from its layout, so its schematic reaches no channel run, and the circuit slip is planted in the shaper. The model follows the blocks, so a slip in a block moves both. With the shaper's input capacitor halved, the model bench reads K = 8.34 against 16.72 at tt, and the stage 1 gain -0.51 against -1.03, while tau1 stays at 1.00 us, and the model still agrees with the transistors (-0.18% on a CPG peak of 104.3 mV). A slip in how the channel joins its blocks is seen by the transistors alone, so that is the slip aimed at the model's row. These figures and those of the last column come from `signoff sim` of the gain and model benches at tt on patched copies of the working tree of this release. The sign-off runs catch all three.
+The core is simulated from its layout, so its schematic reaches no channel run, and the circuit slip is planted in the shaper. The model follows the blocks, so a slip in a block moves both. With the shaper's input capacitor halved, the model bench reads K = 8.36 against 16.77 at tt, and the stage 1 gain -0.51 against -1.03, while tau1 stays at 1.00 us, and the model still agrees with the transistors (-0.21% on a CPG peak of 104.3 mV). A slip in how the channel joins its blocks is seen by the transistors alone, so that is the slip aimed at the model's row. These figures and those of the last column come from `signoff sim` of the gain and model benches at tt on patched copies of the working tree of this release. The sign-off runs catch all three.
 
 ## Count rate
 
