@@ -72,8 +72,8 @@ CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the la
 | Measurement | CPU time |
 |---|---|
 | One matching run at tt with mismatch (six events and their quiet twins, `signoff sim` with the extracted core) | 34 s |
-| Model bench at tt (block runs, fit and both events, `signoff sim`) | 226 s |
-| Model against the transistors on twelve events at tt (model_events: block runs, fit, transistor and model events, `signoff sim`) | 272 s |
+| Model bench at tt (block runs, fit and both events, `signoff sim`) | 199 s |
+| Model against the transistors on twelve events at tt (model_events: block runs, fit, transistor and model events, `signoff sim`) | 249 s |
 | Stability bench at tt (twelve loop runs, `signoff sim`) | 62 s |
 | Whole sign-off run of signoff/empra.toml, both circuit faults included | 513 s on 8 cores, 58 min of CPU |
 | Whole sign-off run of signoff/csa_pair.toml (DRC, LVS, extraction, 60 chain-match runs and the layout fault) | 53 s on 8 cores, 3.7 min of CPU |

@@ -169,7 +169,7 @@ The model bench (`python3 -m empra.model`, a command bench of the sign-off run) 
 | Shaper gain K | 16.77 | 16.73 | 16.81 |
 | tau1 / tau2 / tau3 (us) | 1.00 / 0.83 / 1.34 | 1.23 / 1.00 / 1.68 | 0.78 / 0.68 / 1.02 |
 | Baseline v_bl (mV) | 479.2 | 456.6 | 499.1 |
-| Trigger offset, lag, integration time (mV, ns, ns) | -0.54, 37.9, 936 | -0.45, 42.0, 789 | -0.74, 32.5, 1089 |
+| Trigger offset, lag, integration time (mV, ns, ns) | -0.53, 38.1, 933 | -0.45, 42.6, 781 | -0.74, 32.8, 1082 |
 
 | Shaped peak, 27 fC | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
@@ -177,7 +177,7 @@ The model bench (`python3 -m empra.model`, a command bench of the sign-off run) 
 | Model against transistors (%) | -0.23 | -0.20 | -0.29 | within 3 |
 | Single grid at G = 0, model against transistors (%) | -0.20 | -0.17 | -0.42 | |
 
-These come from `signoff sim signoff/empra.toml model --corner X --samples 0` at each corner, on the working tree of this release. Before the gain fit used the capacitance that the joined step really adds, the same row read -0.27%, -0.21% and -0.31%. The corrected gain, 2.35 times lower, adds about 0.28% to the model's charge deficit with the sensor, and scaling K to the shaper's own peak gives back about 0.3%. Each corner of the model bench takes about 3.8 minutes of CPU, most of it in the block runs.
+These come from `signoff sim signoff/empra.toml model --corner X --samples 0` at each corner, on the working tree of this release. Before the gain fit used the capacitance that the joined step really adds, the same row read -0.27%, -0.21% and -0.31%. The corrected gain, 2.35 times lower, adds about 0.28% to the model's charge deficit with the sensor, and scaling K to the shaper's own peak gives back about 0.3%. Each corner of the model bench takes about 3.1 to 3.5 minutes of CPU, most of it in the block runs.
 
 ![Model and transistors](model.png)
 
@@ -213,7 +213,7 @@ The model_events bench (`python3 -m empra.events`, a command bench of the sign-o
 | Trigger on 8 fC, transistors' firing time from the event (ns) | 1205 | 1528 | 941 | |
 | Trigger, model against transistors (ns) | -1.5 | +0.1 | +2.7 | within 20 |
 
-The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.5 minutes of CPU: about 2.7 in the block runs and the fit, 1.6 in the twelve transistor events (one ngspice session) and 0.3 s in the model's, so the model runs the events about 300 times faster.
+The residual's allowance is 30% of the transistors' residual or 0.02% of the single-grid peak, the larger. Each figure comes from `signoff sim signoff/empra.toml model_events --corner X --samples 0` on the working tree of this release. A corner takes about 4.2 minutes of CPU: about 3 in the block runs and the fit, 1.1 in the twelve transistor events (one ngspice session) and 0.3 s in the model's, so the model runs the events about 200 times faster.
 
 ![Residual and trigger, model and transistors](model_events.png)
 
