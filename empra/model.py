@@ -46,7 +46,7 @@ SPLIT = {"g062": ("110", 0.62), "g051": ("100", 0.51)}
 FEEDBACK = 0.5
 # shaped peaks above the baseline of the two slow trigger runs, 11 and 32 mV over the threshold
 TRIGGER_PEAKS = (0.046, 0.067)
-# the trigger's first stage, input-referred: the level at which it limits, and a fit's starting point
+# the trigger integrator's limit, input-referred, and the largest rms timing error of its fit
 V_CLAMP = 1e-3
 TRIGGER_RESIDUAL = 10e-9
 

@@ -65,7 +65,7 @@ Other targets:
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF PASS on both. The two stretch rows, peaking time and ENC at G = 1, are printed as missed and gate nothing, and signoff/pending, which CI prints, lists them with their figures.
+`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits, and the model's own targets against the transistors in signoff/empra.targets.toml. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF PASS on both. The two stretch rows, peaking time and ENC at G = 1, are printed as missed and gate nothing, and signoff/pending, which CI prints, lists them with their figures.
 
 CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
@@ -89,10 +89,10 @@ CI runs about 210 simulations: 22 plain channel runs, 120 matching and trigger s
 | layout | csa_pair.tcl, the Magic script that draws the core, and plot.py, which draws its picture |
 | model | empra.va, the Verilog-A model of the channel |
 | channel | empra.spice, the channel above the leaf cells, with estimated wire loads |
-| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks in benches/model, and the configurations of the crossing, recovery and fringe runs |
-| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability and model benches, the ENC split, the fringe removal and the crossing table |
+| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks and the comparison bench's event deck in benches/model, the matching bench with ideal charge amplifiers, and the configurations of the crossing, recovery and fringe runs |
+| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability, model and model_events benches, the ENC split, the fringe removal and the crossing table |
 | tests | Known-answer tests of the measurements, and their test inputs in tests/cases |
-| signoff | The sign-off configurations of the channel and the core, the locked limits and the pending list |
+| signoff | The sign-off configurations of the channel and the core, the locked limits, the model's targets and the pending list |
 | doc | The datasheet, the design review, crossing and recovery results, and a note for each design failure in doc/failures |
 
 The benches follow one pattern. Each event runs in its own short transient from the operating point, charge enters the grids as a 100 ns current (or through a test capacitor, for G), and the deck writes its traces for a Python script in empra/post.py that prints the figures. The stability bench breaks each loop with a Tian probe that a script inserts into the very netlist that the tool supplies, because every loop closes inside a leaf cell. It chooses each loop's feedback side by net, so the same probe serves the schematic and the extracted core.
