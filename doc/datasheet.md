@@ -150,7 +150,7 @@ The schematic column comes from the same sign-off configuration without the core
 
 model/empra.va is a continuous-time Verilog-A model of the whole channel, compiled by OpenVAF. Its ports are the channel's (in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, and a ground), and G, the supply and every block figure are parameters. Each chain is a charge amplifier of finite gain A with one pole and its own input capacitance, so that the sensor model's charge division happens at its input as at the transistors'. Its feedback charge is Cf·v + cx·vx·tanh(v/vx), because the transistors' charge gain moves by 1.4% between 2 and 100 fC. The reset discharges at I0·tanh(v/(2·n·UT)), and the follower has its gain. The difference stage forms a_c·v_c - a_nc·v_nc, each path through its own pole, with a_c and a_nc fitted at all eight codes and interpolated linearly in G between the codes' nominal values (0, 0.109, 0.382, 0.491, 0.509, 0.618, 0.891 and 1), so G can be set anywhere from 0 to 1 on the model card. The shaper is K·s·tau1/((1 + s·tau1)(1 + s·tau2)(1 + s·tau3)) on the baseline v_bl. The trigger is a lag into an integrator that limits at 1 mV input-referred, then a tanh decision with one output pole, so its delay grows as the overdrive falls, as the comparator's does.
 
-The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges into the bare inputs and with the sensor joined, because one step fixes only their product. Both inputs take the charge at once, so the 14 pF between the grids carries almost nothing, and the sensor adds its 1 nF in series with 10 pF (9.90 pF) at each input. A is that capacitance over the change of q/v between the two steps. Bare steps of 2 and 100 fC give cx and vx. The skew between the difference stage's two paths is fitted to the difference output during the joined step at G = 1. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter, and K is then scaled by 0.25 to 0.40% so that the fitted pulse keeps the shaper's own peak. The trigger's offset, lag and integration time are fitted together to its firing times on three shaped steps (about 45, 63 and 200 mV) and on the slow threshold ramp.
+The model bench (`python3 -m empra.model`, a command bench of the sign-off run) fits every parameter to block runs at the corner being signed off, compiles the model, and runs the CPG event of the function bench and the 27 fC event of the gain bench on both the model and the transistors. Cf and A come from two equal charges into the bare inputs and with the sensor joined, because one step fixes only their product. Both inputs take the charge at once, so the 14 pF between the grids carries almost nothing, and the sensor adds its 1 nF in series with 10 pF (9.90 pF) at each input. A is that capacitance over the change of q/v between the two steps. Bare steps of 2 and 100 fC give cx and vx. The skew between the difference stage's two paths is fitted to the difference output during the joined step at G = 1. The differentiator's time constant is fitted at the shaper's first stage, so that a change in either stage shows in its own parameter, and K is then scaled by 0.25 to 0.40% so that the fitted pulse keeps the shaper's own peak. The trigger's offset, lag and integration time are fitted together to its firing times on three shaped steps (46 and 67 mV above the baseline, and the large step's pulse of about 210 mV) and on the slow threshold ramp.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -195,7 +195,7 @@ Without mismatch the model splits its G error into the matching bench's four ter
 | Crosstalk | -0.011 | -0.157 | -0.026 | -0.228 |
 | Sum | -0.109 | -0.365 | +0.036 | -0.263 |
 
-The loop-gain terms agree. The model's crosstalk is that of the sensor alone, checked on ideal amplifiers above. The transistors' is fourteen times smaller at 0.62, because the core couples its own chains as well: 27 fC into in_c alone moves vo_nc by 45 uV for a 52.7 mV step, where the sensor alone would give 82 uV, and a test pulse through Ct_c moves in_c by +1.41 uV, against the sign of the charge. The extracted core holds 0.74 fF between the c test node and in_nc, 0.28 fF between vo_c and in_nc and 1.86 fF between the c fold node and in_nc, none of which the model has. The resistor terms differ by about 0.13% at both codes, which is not explained here. With both, the model's sum of terms lies 0.26% below the bench's at 0.62 and 0.30% below at 0.51.
+The loop-gain terms agree. The model's crosstalk is that of the sensor alone, checked on ideal amplifiers above. The transistors' is fourteen times smaller at 0.62, and the core couples its own chains as well: 27 fC into in_c alone moves vo_nc by 45 uV for a 52.7 mV step, where the sensor alone would give 82 uV, and a test pulse through Ct_c moves in_c by +1.41 uV, against the sign of the charge. The extracted core holds 0.74 fF between the c test node and in_nc, 0.28 fF between vo_c and in_nc and 1.86 fF between the c fold node and in_nc, none of which the model has. The resistor terms differ by about 0.13% at both codes, which is not explained here. With both, the model's sum of terms lies 0.26% below the bench's at 0.62 and 0.30% below at 0.51.
 
 ### Events outside the fit
 
