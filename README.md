@@ -28,7 +28,7 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 | Power at tt | 3.5 mW or less | 2.33 mW | tt | extracted core |
 | Reset decay time constant | 50 us or more | 94 us | ff_hot | extracted core |
 | Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.9 / 61.4 / 75.8 degrees | tt, ff_hot, ff_hot | extracted core |
-| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.31% | ff_hot | model, and transistors with the extracted core |
+| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.29% | ff_hot | model, and transistors with the extracted core |
 | Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.29% | ff_hot, 3 sigma | extracted core alone |
 | Peaking time (stretch row) | 1.6 to 2.4 us | 2.60 us, missed | ss_cold | extracted core |
 | ENC at G = 1 (stretch row) | 1400 e- or less | 1480 e-, missed | ff_hot | extracted core |
@@ -56,6 +56,8 @@ Other targets:
 | `make signoff` | Runs the whole sign-off of the channel |
 | `make model` | Fits the model at one corner, runs it against the transistors and plots both pulses into doc/model.png |
 | `make crossings` | Runs signoff on benches/crossings.toml, the locked rows at the three corners and four crossings, and copies its table into [doc/crossings.md](doc/crossings.md). It ends with signoff's own status, which is a failure while the sample rows stand unmeasured there. |
+| `make model-events` | Runs the model against the transistors on charges of 2 to 100 fC, the CPG event at four codes, the residual at G = 1 and the trigger's timing at one corner, and plots the residual and the trigger into doc/model_events.png |
+| `make split-ideal` | Runs the matching bench with ideal charge amplifiers of known gain, which checks the crosstalk term of the G error split |
 | `make fringe` | Runs the gain bench at ff_hot on the extracted core without the MIM plate-to-plate capacitance |
 | `make noise-split` | Splits the ENC at G = 0 by source at one corner |
 | `make gsweep` | Finds the G of the narrowest 662 keV line for each electron trapping case, on the model with ENC from the transistors, at one corner, and writes [doc/gsweep.md](doc/gsweep.md) and doc/gsweep.png (about 16 minutes with two simulations at a time) |
@@ -64,14 +66,15 @@ Other targets:
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF PASS on both. The two stretch rows, peaking time and ENC at G = 1, are printed as missed and gate nothing, and signoff/pending, which CI prints, lists them with their figures.
+`signoff` is the project's sign-off tool, and the project needs it installed. `signoff run signoff/empra.toml` runs every bench at every corner, with the drawn core extracted, and holds each figure to the specification's limits in signoff/empra.limits.toml, a copy of the locked limits, and the model's own targets against the transistors in signoff/empra.targets.toml. `signoff run signoff/csa_pair.toml` judges the core alone: DRC, LVS, its layout fault, and the step difference of its two chains. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF PASS on both. The two stretch rows, peaking time and ENC at G = 1, are printed as missed and gate nothing, and signoff/pending, which CI prints, lists them with their figures.
 
 CI runs `bash .ci/run`: it installs what it uses, builds the netlists and the layout, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
 | Measurement | CPU time |
 |---|---|
 | One matching run at tt with mismatch (six events and their quiet twins, `signoff sim` with the extracted core) | 34 s |
-| Longest bench at tt (model, block runs, fit and both events, `signoff sim`) | 70 s |
+| Model bench at tt (block runs, fit and both events, `signoff sim`) | 199 s |
+| Model against the transistors on twelve events at tt (model_events: block runs, fit, transistor and model events, `signoff sim`) | 249 s |
 | Stability bench at tt (twelve loop runs, `signoff sim`) | 62 s |
 | Whole sign-off run of signoff/empra.toml, both circuit faults included | 513 s on 8 cores, 58 min of CPU |
 | Whole sign-off run of signoff/csa_pair.toml (DRC, LVS, extraction, 60 chain-match runs and the layout fault) | 53 s on 8 cores, 3.7 min of CPU |
@@ -87,10 +90,10 @@ CI runs about 210 simulations: 22 plain channel runs, 120 matching and trigger s
 | layout | csa_pair.tcl, the Magic script that draws the core, and plot.py, which draws its picture |
 | model | empra.va, the Verilog-A model of the channel |
 | channel | empra.spice, the channel above the leaf cells, with estimated wire loads |
-| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks in benches/model, and the configurations of the crossing, recovery and fringe runs |
-| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability and model benches, the ENC split, the fringe removal and the crossing table |
+| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks and the comparison bench's event deck in benches/model, the matching bench with ideal charge amplifiers, and the configurations of the crossing, recovery and fringe runs |
+| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability, model and model_events benches, the ENC split, the fringe removal and the crossing table |
 | tests | Known-answer tests of the measurements, and their test inputs in tests/cases |
-| signoff | The sign-off configurations of the channel and the core, the locked limits and the pending list |
+| signoff | The sign-off configurations of the channel and the core, the locked limits, the model's targets and the pending list |
 | doc | The datasheet, the design review, crossing and recovery results, and a note for each design failure in doc/failures |
 
 The benches follow one pattern. Each event runs in its own short transient from the operating point, charge enters the grids as a 100 ns current (or through a test capacitor, for G), and the deck writes its traces for a Python script in empra/post.py that prints the figures. The stability bench breaks each loop with a Tian probe that a script inserts into the very netlist that the tool supplies, because every loop closes inside a leaf cell. It chooses each loop's feedback side by net, so the same probe serves the schematic and the extracted core.

@@ -13,3 +13,5 @@ noise_split_netlist.sp is written by hand in the form of a noise run with an ext
 shaper_half_input_cap.patch and channel_difference_inputs_swapped.patch are the circuit faults of signoff/empra.toml, each a deliberate test bug. The first draws the shaper's input capacitor at half its area, which the gain row must refuse. The second joins the charge amplifiers' outputs to the difference amplifier's inputs the wrong way round in channel/empra.spice, which no block run of the model passes through, so the model's row must refuse it.
 
 gsweep_good.log is written by hand in the form of an ngspice log of the G sweep's model deck: one PWL charge measure and the baseline, top and end measures of two shaped pulses. gsweep_missing.log lacks one top, gsweep_garbled.log has a top that is no number, gsweep_inverted.log a top below its baseline and gsweep_unsettled.log a pulse still near its peak at the end of the run. All four must fail, as must a log that does not exist.
+
+ideal_channel.spice is written by hand: the five cells as ideal parts, with each charge amplifier a voltage gain of exactly 16,700, Cf = 500 fF and 17 pF of its own at the input. The model bench's charge amplifier deck runs on it in the gain fit's test, which must read A and Cf back.
