@@ -1,12 +1,12 @@
 * EMPRA channel
 
-.subckt empra vdd vss in_c in_nc tp ten_c ten_nc ga gb gc vth ibias shape trig
+.subckt empra vdd vss in_c in_nc tp ten_c ten_nc ga gb gc gf0 gf1 gf2 gf3 vth ibias shape trig
 
 * charge amplifiers
 xcsa vdd vss in_c in_nc tp ten_c ten_nc out_c out_nc ib_c ib_nc irst_c irst_nc csa_pair
 
 * difference with relative gain
-xdiff vdd vss out_c out_nc ga gb gc vref ib_diff diff diffamp
+xdiff vdd vss out_c out_nc ga gb gc gf0 gf1 gf2 gf3 vref ib_diff diff diffamp
 
 * shaper
 xshaper vdd vss diff vbl ib_sh shape shaper

@@ -378,7 +378,7 @@ def model_fixture(parameters, vdd, temperature):
     if not channel or not instance:
         raise ModelError(f"{FIXTURE} no longer includes the channel as expected")
     pins = instance[1].split()
-    if pins != ["vdd", "0", "in_c", "in_nc", "tp", "ten_c", "ten_nc", "ga", "gb", "gc", "vth", "ibias", "shape", "trig"]:
+    if pins != ["vdd", "0", "in_c", "in_nc", "tp", "ten_c", "ten_nc", "ga", "gb", "gc", "gf0", "gf1", "gf2", "gf3", "vth", "ibias", "shape", "trig"]:
         raise ModelError(f"{FIXTURE} wires the channel as {' '.join(pins)}")
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     text = text.replace(channel[0], f".param vdd={vdd}\n.temp {temperature}\n.model empra_model empra vdd={vdd} {card}")

@@ -18,6 +18,10 @@ CHARGE_WIDTH = 100e-9
 QUIET = (0.2e-6, 0.9e-6)
 RESIDUAL_WINDOW = 10e-6
 NOMINAL_G = {"g062": 0.62, "g051": 0.51}
+FINE_CODES = (0, 1, 5, 10, 15)
+# G's step for each count of gf: the ladder's least bit, 1/152 of a unit's
+# conductance, over the leg's 55/168
+FINE_STEP = 168 / (55 * 152)
 SLEW_WINDOW = (5e-6, 35e-6)
 RECOVERY_BAND = 5e-3
 LOG = "run.log"
@@ -165,6 +169,19 @@ def matching(folder):
             say(f"{setting}_{term}_pct", value, 4)
 
 
+def fine(folder):
+    for code in FINE_CODES:
+        collecting = excursion(*settled(folder, f"f{code}_c", f"f{code}_c"))
+        other = excursion(*settled(folder, f"f{code}_nc", f"f{code}_nc"))
+        say(f"collecting_f{code}_mv", collecting * 1e3)
+        if collecting <= 0 or other >= 0:
+            for name in (f"g_f{code}", f"g_f{code}_error_pct"):
+                fail(name, "the test pulses do not give a positive collecting and a negative non-collecting pulse")
+            continue
+        say(f"g_f{code}", -other / collecting)
+        say(f"g_f{code}_error_pct", (-other / collecting / (1 - FINE_STEP * code) - 1) * 100, 4)
+
+
 def noise(folder):
     values = read_values(folder / LOG, ["charge"])
     electrons = values["charge"] / ELECTRON
@@ -239,7 +256,7 @@ def powerup(folder):
         say(f"{name}_wake_ms", measure.settle_time(time, table[vector], settled, RECOVERY_BAND) * 1e3, 4)
 
 
-BENCHES = {bench.__name__: bench for bench in (gain, function, matching, noise, linearity, trigger, decay, overload, powerup)}
+BENCHES = {bench.__name__: bench for bench in (gain, function, matching, fine, noise, linearity, trigger, decay, overload, powerup)}
 
 
 def main(argv=None):

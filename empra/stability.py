@@ -25,9 +25,10 @@ LOOPS = [
 FIGURES = {"csa_pm_deg": ("csa_c", "csa_nc"), "diff_pm_deg": ("diff_main", "reference"),
            "shaper_pm_deg": ("shaper_stage1", "shaper_stage2")}
 
-# relative gain settings, as the fixture's g_a g_b g_c
-SETTINGS = {"g1": (1, 1, 1), "g0": (0, 0, 0)}
-PINS = ("ga", "gb", "gc")
+# relative gain settings, as the fixture's g_a g_b g_c g_f0 g_f1 g_f2 g_f3
+SETTINGS = {"g1": (1, 1, 1, 0, 0, 0, 0), "g0": (0, 0, 0, 0, 0, 0, 0)}
+PINS = ("ga", "gb", "gc", "gf0", "gf1", "gf2", "gf3")
+LEVELS = ("g_a", "g_b", "g_c", "g_f0", "g_f1", "g_f2", "g_f3")
 INSTANCES = {"csa_pair": "xcsa", "diffamp": "xdiff", "shaper": "xshaper"}
 SWEEP = "dec 20 1 1g"
 ERROR = re.compile(r"(?m)^\s*(error|fatal)\b", re.I)
@@ -43,7 +44,7 @@ def write_deck(folder, run, cell, net, feedback, setting, netlist, header):
     cells.write_text(probed.text)
     inside = f"xchannel.{INSTANCES[cell]}"
     vectors = [f"v({inside}.tian_amplifier)", f"v({inside}.tian_feedback)", f"i(v.{inside}.vtian)"]
-    levels = " ".join(f"{name}={level}" for name, level in zip(("g_a", "g_b", "g_c"), SETTINGS[setting]))
+    levels = " ".join(f"{name}={level}" for name, level in zip(LEVELS, SETTINGS[setting]))
     deck = folder / f"{run}.sp"
     deck.write_text("\n".join([
         f"EMPRA loop gain, {run}",

@@ -194,6 +194,51 @@ def test_matching_fails_on_a_broken_trace(tmp_path, capsys, spoil, name):
     assert name in capsys.readouterr().err
 
 
+def fine_folder(folder, ratios, collecting=0.2):
+    for code, ratio in zip(post.FINE_CODES, ratios):
+        for chain, height in (("c", collecting), ("nc", -collecting * ratio)):
+            write(folder, f"f{code}_{chain}", {"v(shape)": cr_rc2(height) + WAVE})
+            write(folder, f"quiet_f{code}_{chain}", {"v(shape)": 0.45 + WAVE})
+
+
+def test_fine_reads_g_at_each_code(tmp_path, capsys):
+    print("G of 1 - 0.0201 gf, 0.5% high at gf = 5 and 1% low at gf = 15")
+    nominal = [1 - post.FINE_STEP * code for code in post.FINE_CODES]
+    ratios = [g * scale for g, scale in zip(nominal, (1, 1, 1.005, 1, 0.99))]
+    fine_folder(tmp_path, ratios)
+    values = figures(capsys, "fine", tmp_path)
+    assert post.FINE_STEP == pytest.approx(0.0200957, rel=1e-5)
+    for code, ratio in zip(post.FINE_CODES, ratios):
+        assert float(values[f"g_f{code}"]) == pytest.approx(ratio, rel=1e-4)
+        assert float(values[f"collecting_f{code}_mv"]) == pytest.approx(200, rel=1e-4)
+    assert float(values["g_f5_error_pct"]) == pytest.approx(0.5, abs=0.01)
+    assert float(values["g_f15_error_pct"]) == pytest.approx(-1.0, abs=0.01)
+    assert float(values["g_f10_error_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_fine_refuses_a_pulse_of_the_wrong_sign(tmp_path, capsys):
+    fine_folder(tmp_path, [1, 0.98, 0.9, 0.8, 0.7])
+    write(tmp_path, "f10_nc", {"v(shape)": cr_rc2(0.16) + WAVE})
+    values = figures(capsys, "fine", tmp_path)
+    assert values["g_f10"] == "failed" and values["g_f10_error_pct"] == "failed"
+    assert float(values["g_f15"]) == pytest.approx(0.7, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["f5_nc.txt", "quiet_f15_c.txt"])
+def test_fine_fails_on_a_missing_or_garbled_trace(tmp_path, capsys, name):
+    for spoil in ("missing file", "garbled row"):
+        print(f"{name} with a {spoil}")
+        fine_folder(tmp_path, [1, 0.98, 0.9, 0.8, 0.7])
+        path = tmp_path / name
+        lines = path.read_text().splitlines()
+        if spoil == "missing file":
+            path.unlink()
+        else:
+            path.write_text("\n".join(lines[:300] + [lines[300].replace("e-0", "e-O", 1)] + lines[301:]) + "\n")
+        assert post.main(["fine", "--dir", str(tmp_path)]) == 1
+        assert name in capsys.readouterr().err
+
+
 def test_noise(tmp_path, capsys):
     print("a flat 2 uV/rtHz to 1 MHz on 8.2 mV/fC")
     (tmp_path / "run.log").write_text("charge = 2.7e-14\n")

@@ -235,14 +235,16 @@ def test_each_row_takes_its_smaller_margin(first, second):
 
 def test_every_loop_runs_at_both_settings():
     assert set(stability.SETTINGS) == {"g1", "g0"}
-    assert stability.SETTINGS["g1"] == (1, 1, 1) and stability.SETTINGS["g0"] == (0, 0, 0)
+    assert stability.SETTINGS["g1"] == (1, 1, 1, 0, 0, 0, 0) and stability.SETTINGS["g0"] == (0, 0, 0, 0, 0, 0, 0)
     with pytest.raises(KeyError):
         stability.worst({(loop[0], "g1"): 60.0 for loop in stability.LOOPS})
 
 
 @pytest.mark.parametrize("log, setting, complaint", [
-    ("v(ga) = 1.8e+00\nv(gb) = 1.8e+00\nv(gc) = 1.8e+00\n", "g1", None),
-    ("v(ga) = 0.0e+00\nv(gb) = 1.2e-09\nv(gc) = 0.0e+00\n", "g0", None),
+    ("v(ga) = 1.8e+00\nv(gb) = 1.8e+00\nv(gc) = 1.8e+00\nv(gf0) = 0.0e+00\nv(gf1) = 0.0e+00\nv(gf2) = 0.0e+00\nv(gf3) = 0.0e+00\n", "g1", None),
+    ("v(ga) = 0.0e+00\nv(gb) = 1.2e-09\nv(gc) = 0.0e+00\nv(gf0) = 0.0e+00\nv(gf1) = 0.0e+00\nv(gf2) = 0.0e+00\nv(gf3) = 0.0e+00\n", "g0", None),
+    ("v(ga) = 1.8e+00\nv(gb) = 1.8e+00\nv(gc) = 1.8e+00\nv(gf0) = 0.0e+00\nv(gf1) = 1.8e+00\n", "g1", "gf1 sits at 1.8 V"),
+    ("v(ga) = 1.8e+00\nv(gb) = 1.8e+00\nv(gc) = 1.8e+00\n", "g1", "no operating point of gf0"),
     ("v(ga) = 1.8e+00\nv(gb) = 1.8e+00\nv(gc) = 1.8e+00\n", "g0", "ga sits at 1.8 V"),
     ("v(ga) = 0.0e+00\nv(gb) = 0.0e+00\n", "g0", "no operating point of gc"),
     ("v(ga) = 0.0e+00\nv(gb) = 0.0e+00\nv(gc) = nan%\n", "g0", "not a number"),
@@ -261,5 +263,5 @@ def test_deck_sets_the_gain_pins(tmp_path):
                                           ".subckt shaper vdd vss in vbl ib out\nR1 sum1 o1 1k\nR2 o1 0 1k\n.ends\n", tmp_path / "header.spice")
     text = deck.read_text()
     assert moved == ["R1"]
-    assert text.index(".param g_a=0 g_b=0 g_c=0") > text.index("fixture.spice")
-    assert "print v(ga) v(gb) v(gc)" in text
+    assert text.index(".param g_a=0 g_b=0 g_c=0 g_f0=0 g_f1=0 g_f2=0 g_f3=0") > text.index("fixture.spice")
+    assert "print v(ga) v(gb) v(gc) v(gf0) v(gf1) v(gf2) v(gf3)" in text

@@ -6,7 +6,7 @@ EMPRA model fit, difference amplifier, shaper and trigger
 
 * the channel with its followers replaced by sources through their output resistance
 xcsa vdd 0 in_c in_nc tp ten_c ten_nc idle_c idle_nc ib_c ib_nc irst_c irst_nc csa_pair
-xdiff vdd 0 out_c out_nc ga gb gc vref ib_diff diff diffamp
+xdiff vdd 0 out_c out_nc ga gb gc gf0 gf1 gf2 gf3 vref ib_diff diff diffamp
 xshaper vdd 0 diff vbl ib_sh shape shaper
 xtrigger vdd 0 shape vth ib_cmp trig trigger
 xbias vdd 0 ibias ib_c ib_nc irst_c irst_nc ib_diff ib_sh ib_cmp vref vbl bias
@@ -42,6 +42,14 @@ vgb gb_drive 0 dc @VDD@
 rgb gb_drive gb 1k
 vgc gc_drive 0 dc @VDD@
 rgc gc_drive gc 1k
+vgf0 gf0_drive 0 dc 0
+rgf0 gf0_drive gf0 1k
+vgf1 gf1_drive 0 dc 0
+rgf1 gf1_drive gf1 1k
+vgf2 gf2_drive 0 dc 0
+rgf2 gf2_drive gf2 1k
+vgf3 gf3_drive 0 dc 0
+rgf3 gf3_drive gf3 1k
 vvth vth_drive 0 pwl(0 {vth_start} {t_ramp_start} {vth_start} {t_ramp_stop} {vth_stop})
 rvth vth_drive vth 1k
 

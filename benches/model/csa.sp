@@ -7,7 +7,7 @@ EMPRA model fit, charge amplifier pair
 
 * pair and bias, with the channel's later stages as loads at G = 1
 xcsa vdd 0 in_c in_nc tp ten_c ten_nc out_c out_nc ib_c ib_nc irst_c irst_nc csa_pair
-xdiff vdd 0 out_c out_nc ga gb gc vref ib_diff diff diffamp
+xdiff vdd 0 out_c out_nc ga gb gc gf0 gf1 gf2 gf3 vref ib_diff diff diffamp
 xshaper vdd 0 diff vbl ib_sh shape shaper
 xtrigger vdd 0 shape vth ib_cmp trig trigger
 xbias vdd 0 ibias ib_c ib_nc irst_c irst_nc ib_diff ib_sh ib_cmp vref vbl bias
@@ -32,6 +32,14 @@ vgb gb_drive 0 @VDD@
 rgb gb_drive gb 1k
 vgc gc_drive 0 @VDD@
 rgc gc_drive gc 1k
+vgf0 gf0_drive 0 0
+rgf0 gf0_drive gf0 1k
+vgf1 gf1_drive 0 0
+rgf1 gf1_drive gf1 1k
+vgf2 gf2_drive 0 0
+rgf2 gf2_drive gf2 1k
+vgf3 gf3_drive 0 0
+rgf3 gf3_drive gf3 1k
 vten ten_drive 0 {test*@VDD@}
 rten_c ten_drive ten_c 1k
 rten_nc ten_drive ten_nc 1k
