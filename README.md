@@ -1,11 +1,11 @@
 # EMPRA
 
-EMPRA is a readout channel for co-planar grid (CPG) CdZnTe gamma-ray sensors, on SKY130 at 1.8 V, for the readout chip of a battery-powered radioisotope identifier. Each of the sensor's two anode grids has its own charge-sensitive amplifier (CSA). A difference amplifier subtracts the non-collecting grid's signal, weighted by a relative gain G of 1, 0.62, 0.51 or 0, from the collecting grid's. A CR-RC² shaper with a 2 us peaking time forms the energy pulse, and a continuous-time comparator fires when the pulse crosses the threshold pin. Charge common to both grids cancels at G = 1, which is what leaves only the electrons' signal of a CPG sensor.
+EMPRA is a readout channel for co-planar grid (CPG) CdZnTe gamma-ray sensors, on SKY130 at 1.8 V, for the readout chip of a battery-powered radioisotope identifier. Each of the sensor's two anode grids has its own charge-sensitive amplifier (CSA). A difference amplifier subtracts the non-collecting grid's signal, weighted by a relative gain G of 1, 0.62, 0.51 or 0, or set finely from 1 down to 0.70 in steps of 0.02, from the collecting grid's. A CR-RC² shaper with a 2 us peaking time forms the energy pulse, and a continuous-time comparator fires when the pulse crosses the threshold pin. Charge common to both grids cancels at G = 1, which is what leaves only the electrons' signal of a CPG sensor.
 
 ```
 grid_c  --1nF-- in_c  --> CSA_c  --> out_c  --+
-                  ^                           +--> diffamp (ga gb gc) --> shaper --> shape --> trigger --> trig
-grid_nc --1nF-- in_nc --> CSA_nc --> out_nc --+      c - G nc           CR-RC2               ^ vth
+                  ^                           +--> diffamp (ga gb gc gf) --> shaper --> shape --> trigger --> trig
+grid_nc --1nF-- in_nc --> CSA_nc --> out_nc --+      c - G nc              CR-RC2               ^ vth
                   ^
 tp --+-- 500 fF (ten_c), 500 fF (ten_nc)          bias <-- ibias (10 uA) feeds every block
 ```
@@ -58,6 +58,8 @@ Other targets:
 | `make crossings` | Runs signoff on benches/crossings.toml, the locked rows at the three corners and four crossings, and copies its table into [doc/crossings.md](doc/crossings.md). It ends with signoff's own status, which is a failure while the sample rows stand unmeasured there. |
 | `make fringe` | Runs the gain bench at ff_hot on the extracted core without the MIM plate-to-plate capacitance |
 | `make noise-split` | Splits the ENC at G = 0 by source at one corner |
+| `make fine` | Measures G on the shaped pulse at gf = 0, 1, 5, 10 and 15 at one corner, without mismatch |
+| `make gcodes` | Measures each branch's share of G in mismatch samples at three corners and the ENC at the coarse codes and four fine codes at tt, and writes the code table into doc/gcodes.md. `GCODE_SAMPLES` sets the samples at each corner (20 by default). |
 | `make powerup`, `make overload` | Run the recovery benches recorded in [doc/recovery.md](doc/recovery.md) |
 | `make plots` | Redraws the datasheet's plots and the layout picture from the last sign-off run (the picture needs the klayout module, through `PYTHON_EXE`) |
 

@@ -1,6 +1,6 @@
 # EMPRA datasheet
 
-EMPRA reads both anode grids of a co-planar grid CdZnTe sensor. Each grid is AC-coupled through 1 nF to its own charge-sensitive amplifier with a continuous reset. The two amplifiers' buffered outputs feed a difference amplifier whose output is c - G nc, with G switched between 1, 0.62, 0.51 and 0. A CR-RC² shaper (three real poles at 1 us) forms a positive pulse on the baseline, and a continuous-time comparator drives trig high while the pulse is above vth. One bench current of 10 uA biases the whole channel.
+EMPRA reads both anode grids of a co-planar grid CdZnTe sensor. Each grid is AC-coupled through 1 nF to its own charge-sensitive amplifier with a continuous reset. The two amplifiers' buffered outputs feed a difference amplifier whose output is c - G nc, with G switched between 1, 0.62, 0.51 and 0, and set finely from 1 down to 0.70 in steps of 0.02. A CR-RC² shaper (three real poles at 1 us) forms a positive pulse on the baseline, and a continuous-time comparator drives trig high while the pulse is above vth. One bench current of 10 uA biases the whole channel.
 
 The two charge amplifiers are drawn as one common-centroid core. A behavioural model of the whole channel in Verilog-A follows the transistors within 0.31%. Every figure in this sheet comes from the sign-off run of this release (`make signoff`, with `signoff run signoff/csa_pair.toml` for the core's own rows), in which the core is simulated from its extracted layout and the other four cells from their schematics, unless its table names another run.
 
@@ -13,12 +13,13 @@ The two charge amplifiers are drawn as one common-centroid core. A behavioural m
 | tp | input | Test pulse. Rests at 0 V. A step down by Q/500 fF injects charge Q of electron sign into each enabled chain. |
 | ten_c, ten_nc | input | Test capacitor enables, active high. A disabled test capacitor is grounded. |
 | ga, gb, gc | input | Relative gain: 111 for G = 1, 110 for 0.62, 100 for 0.51, 000 for 0 |
+| gf0, gf1, gf2, gf3 | input | Fine relative gain, a binary count gf with gf0 the least bit. With ga gb gc = 111, G = 1 - 0.0201 gf. It acts only while gc = 1. Hold it at 0000 for the coarse codes. |
 | vth | input | Trigger threshold. Set it to the measured baseline of shape plus 35 mV. |
 | ibias | input | 10 uA into the pin |
 | shape | output | Shaped pulse, positive, on a baseline of about 0.48 V at tt |
 | trig | output | High while shape is above vth, rail to rail |
 
-Change G and the test enables only while tp rests at 0 V, so that the switching injects no charge. Note that the non-collecting chain stays powered at G = 0.
+Change G (ga to gc and gf0 to gf3) and the test enables only while tp rests at 0 V, so that the switching injects no charge. Note that the non-collecting chain stays powered at G = 0.
 
 ## Characteristics
 

@@ -1,7 +1,13 @@
-# Fine G network lagging the collecting leg
+# Fine G network lagging the other legs
 
-With branch c of the in_nc leg split into a fixed part and the R-2R ladder of gf, and the in_c leg left with its 8-unit branch c, 27 fC on both grids at G = 1 left a residual of 0.88% of the single-grid peak at tt without mismatch, against 0.08% before the change. G itself, from the test pulses, moved by only 0.05% (1.0010 at gf = 0000).
+With branch c of the in_nc leg split into a fixed part and the R-2R ladder of gf, and the other three legs left with their 8-unit branch c, 27 fC on both grids at G = 1 left a residual of 0.88% of the single-grid peak at tt without mismatch, against 0.08% before the change. G itself, from the test pulses, moved by only 0.05% (1.0010 at gf = 0000).
 
-Cause: the fixed part (50 2/3 units in series) and the ladder carry about a fifth of the in_nc leg's current through strings of several hundred kOhm with about 9 fF of body capacitance per unit. Their response lags the 8-unit branch by some 90 ns (fixed part) and 10 to 60 ns (ladder legs), while the in_c leg's branch c lags by 2 ns. A lag d on a share s of one input leaves a bipolar residual of about 0.85 s d/tau on a CR-RC2 pulse of tau = 1 us, so the peaks still agree while c - nc does not stay flat.
+Cause: the fixed part (50 2/3 units in series) and the ladder carry about a fifth of the leg's current through strings of several hundred kOhm with about 9 fF of body capacitance per unit. Their response lags the 8-unit branch by some 90 ns (fixed part) and 10 to 60 ns (ladder legs), while the 8-unit branch lags by 2 ns. A lag d on a share s of one input leaves a bipolar residual of about 0.85 s d/tau on a CR-RC2 pulse of tau = 1 us, so the peaks still agree while c - nc does not stay flat.
 
-Fix: the in_c leg's branch c is the same network, fixed part and ladder, with every switch on, so the two input legs lag alike by construction at every corner. The reference and feedback legs keep their 8-unit branch, because they lag alike. The residual returned to 0.081% and the G errors at 0.62 and 0.51 to -0.170% and -0.023% (matching bench at tt, `--samples 0`, against 0.081%, -0.164% and -0.018% before the fine G).
+A first fix gave the in_c leg the same network with every switch on. The residual returned to 0.081%, but the model bench then stopped at its fit of the difference amplifier: the step from out_c to diff fitted one pole only to 5.4%, against the bench's 5%. The in_c leg and the reference leg now formed a divider of unequal admittances at inp, which put the network's lag into the step.
+
+Fix: all four legs carry the same branch c, the in_c, reference and feedback copies with every switch on (the feedback copy's switches at out). Each divider is then a ratio of equal admittances, so the lag cancels at G = 1 and in the step from either input, and only the fine codes' steered legs keep a small lag of their own.
+
+The strings still lag inside the loop, where the feedback copy sits. The main loop's phase margin fell from 62.2 to 50.0 degrees at tt, and the difference output overshot a 50 mV step by 17%. Cmain_comp grew from 3.9 to 5.6 pF (53 x 53 um), which brought the crossover from 3.1 to 2.4 MHz and the margin back to 59.4 degrees (stability bench at tt, `--samples 0`). A 7.4 pF capacitor gave 65.8 degrees, and was left out because it slows the slew of the difference output at 100 fC.
+
+Left open: the model bench fits the step from out_c to diff with one pole, and refuses a residual above 5%. The fit left 4.5% before the fine G (6% overshoot, tau_diff 48 ns). With branch c's strings the step starts some 25 ns late, because the legs' transfer admittance lags their driving-point admittance, and the fit leaves 6.1% at 5.6 pF (7.4 pF gives 5.6%, 3.9 pF gives 6.7%), so the model row is not measured. The model needs a delay or a second pole in its difference stage.
