@@ -13,7 +13,7 @@ CONFIG := signoff/empra.toml
 RECORDS := benches/records.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split
+.PHONY: all netlists layout extracted deps test event signoff powerup overload plots crossings model fringe noise-split fine gcodes
 
 all: netlists layout
 
@@ -70,6 +70,28 @@ powerup: deps netlists layout
 
 overload: deps netlists layout
 	signoff sim $(RECORDS) overload --corner $(CORNER) --samples 0 --out build/overload
+
+# G on the shaped pulse at gf = 0, 1, 5, 10 and 15
+fine: deps netlists layout
+	signoff sim $(RECORDS) fine --corner $(CORNER) --samples 0 -j 1 --out build/fine
+
+# the code table: branch shares in GCODE_SAMPLES mismatch samples at three
+# corners, and the ENC at tt, written into doc/gcodes.md; the target ends with
+# the worst of signoff's statuses
+GCODES := build/gcodes
+GCODE_SAMPLES ?= 20
+GCODE_CORES ?= 2
+
+gcodes: deps netlists layout
+	@rm -f $(GCODES).status; mkdir -p $(GCODES)
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(RECORDS) gcodes --corner $$corner --samples $(GCODE_SAMPLES) -j $(GCODE_CORES) --out $(GCODES)/$$corner \
+			|| echo $$corner >> $(GCODES).status; \
+	done
+	signoff sim $(RECORDS) gcodes_noise --corner tt --samples 0 -j 1 --out $(GCODES)/noise || echo noise >> $(GCODES).status
+	$(PYTHON) -m empra.gcodes table $(GCODES) doc/gcodes.md --samples $(GCODE_SAMPLES) \
+		--command 'make gcodes GCODE_SAMPLES=$(GCODE_SAMPLES)'
+	@if [ -s $(GCODES).status ]; then echo "signoff failed at: $$(cat $(GCODES).status)"; exit 1; fi
 
 # ENC at G = 0 split by noise source
 noise-split: deps netlists layout
