@@ -33,7 +33,7 @@ rl out 0 10k
 EXPECTED = {
     "csa_c": ["XCf_c1", "XCf_c2", "XCf_c3", "XCf_c4", "XMf_c", "XMr_c", "XMcl_c"],
     "csa_nc": ["XCf_nc1", "XCf_nc2", "XCf_nc3", "XCf_nc4", "XMf_nc", "XMr_nc", "XMcl_nc"],
-    "diff_main": [r"X[RM]fb_a\d*", r"X[RM]fb_b\d*", r"X[RM]fb_c\d*"],
+    "diff_main": [r"X[RM]fb_a\d*", r"X[RM]fb_b\d*", r"X[RM]fb_c\d*", r"XMfb_f3", r"XMfb_f2", r"XMfb_f1", r"XMfb_f0", r"XMfb_ft"],
     "reference": ["XMbuffer_fb"],
     "shaper_stage1": ["XRf1", "XCf1"],
     "shaper_stage2": ["XR2", "XC2"],
