@@ -81,8 +81,8 @@ rirst_nc irst_nc vss 10k
 * ideal charge amplifiers
 xcsa vdd vss in_c in_nc tp ten_c ten_nc out_c out_nc ib_c ib_nc irst_c irst_nc csa_ideal
 
-* difference with relative gain
-xdiff vdd vss out_c out_nc ga gb gc vref ib_diff diff diffamp
+* difference with relative gain, fine code 0000
+xdiff vdd vss out_c out_nc ga gb gc vss vss vss vss vref ib_diff diff diffamp
 
 * shaper
 xshaper vdd vss diff vbl ib_sh shape shaper

@@ -28,7 +28,7 @@ rib_nc ib_nc vss 100k
 rirst_nc irst_nc vss 100k
 .ends csa_pair
 
-.subckt diffamp vdd vss in_c in_nc ga gb gc vref ib out
+.subckt diffamp vdd vss in_c in_nc ga gb gc gf0 gf1 gf2 gf3 vref ib out
 rin_c in_c vss 100k
 rin_nc in_nc vss 100k
 rib ib vss 100k
