@@ -234,6 +234,7 @@ def group_power(names, vectors, netlist_texts):
     owners = {}
     for device, (total, parts) in sorted(devices.items()):
         element = locate(device, found)
+        nodes, model, _ = found[element]
         group = classify(*found[element])
         density = vectors[total]
         if np.any(density < 0):
@@ -250,10 +251,10 @@ def group_power(names, vectors, netlist_texts):
             flicker = vectors[parts[FLICKER]] ** 2
             power["input_flicker"] = power["input_flicker"] + flicker
             power["input_white"] = power["input_white"] + density ** 2 - flicker
-            owners[device] = ("input", density ** 2)
+            owners[device] = ("input", density ** 2, nodes, model)
         else:
             power[group] = power[group] + density ** 2
-            owners[device] = (group, density ** 2)
+            owners[device] = (group, density ** 2, nodes, model)
 
     # every group found, and every device accounted for
     empty = [group for group in GROUPS if group != "rest" and not isinstance(power[group], np.ndarray)]
@@ -276,6 +277,27 @@ def enc_table(frequency, power, total, volts_per_electron):
     table["total"] = measure.enc(frequency, np.sqrt(total), volts_per_electron)
     table["sum"] = math.sqrt(sum(table[group] ** 2 for group in GROUPS))
     return table
+
+
+def members(owners, group, frequency, volts_per_electron):
+    """[(ENC, devices, model, nodes)] of one group, largest first.
+
+    The extraction splits a transistor into its fingers and a string into its units, so the
+    devices of one model on the same nets are summed as one member: a MOSFET by its gate and
+    its two channel ends, any other device by its nodes."""
+    summed = {}
+    for device, (member, power, nodes, model) in owners.items():
+        if member != group:
+            continue
+        if len(nodes) == 4 and model.startswith(KIT_PREFIX) and "fet" in model:
+            key = (model, f"gate {nodes[1]}, channel {' '.join(sorted((nodes[0], nodes[2])))}")
+        else:
+            key = (model, " ".join(nodes))
+        count, total = summed.get(key, (0, 0.0))
+        summed[key] = (count + 1, total + power)
+    listed = [(measure.enc(frequency, np.sqrt(total), volts_per_electron), count, model, nodes)
+              for (model, nodes), (count, total) in summed.items()]
+    return sorted(listed, reverse=True)
 
 
 def netlist_texts(folder):
@@ -309,9 +331,15 @@ def split(folder):
     print(f"{'Total':<48} {table['total']:>12.1f}")
     frequency = vectors["frequency"]
     ranked = sorted(((measure.enc(frequency, np.sqrt(share), peak / electrons), device)
-                     for device, (group, share) in owners.items()), reverse=True)
+                     for device, (group, share, *_) in owners.items()), reverse=True)
     for enc, device in ranked[:5]:
         print(f"noise_split: {device} ({owners[device][0]}) gives {enc:.1f} e-")
+
+    # list the members of the collecting chain's rest and of the shaper
+    for group in ("chain_other", "shaper"):
+        print(f"noise_split: {GROUPS[group]}, by member (devices, model, nodes, ENC):")
+        for enc, count, model, nodes in members(owners, group, frequency, peak / electrons):
+            print(f"noise_split:   {count:3d} x {model.removeprefix(KIT_PREFIX)} {nodes} {enc:.1f} e-")
     for group in (*GROUPS, "sum", "total"):
         print(f"enc_{group}_e = {table[group]:.5g}")
 

@@ -39,6 +39,11 @@ def test_groups_and_sum():
     assert owners["d.xsensor.dbulk_c"][0] == "sensor"
     assert owners["rga"][0] == "rest"
 
+    # each device keeps its nodes and model, for the listing by device
+    _, _, nodes, model = owners["m.xchannel.xcsa.x7.msky130_fd_pr__nfet_01v8"]
+    assert nodes == ["fold_nc", "in_c", "vss", "vss"]
+    assert model == "sky130_fd_pr__nfet_01v8"
+
 
 def test_enc_scales_with_signal():
     names, vectors = noisesplit.read_raw(CASES / "noise_split_good.raw")
@@ -83,3 +88,20 @@ def test_unknown_generator_fails():
     vectors[name] = np.zeros(3)
     with pytest.raises(noisesplit.SplitError, match="unknown noise generator"):
         split(names + [name], vectors)
+
+
+def test_members_sum_fingers_on_the_same_nets():
+    print("two fingers of one source and a lone mirror, in quadrature")
+    frequency = np.logspace(1, 8, 141)
+    flat = np.full(frequency.shape, 1e-16)
+    owners = {
+        "m.a.x1": ("chain_other", flat, ["fold_c", "pbs_c", "vdd", "vdd"], "sky130_fd_pr__pfet_01v8"),
+        "m.a.x2": ("chain_other", flat, ["vdd", "pbs_c", "fold_c", "vdd"], "sky130_fd_pr__pfet_01v8"),
+        "m.a.x3": ("chain_other", 4 * flat, ["nb_c", "nb_c", "vss", "vss"], "sky130_fd_pr__nfet_01v8"),
+        "m.a.x4": ("shaper", flat, ["out", "ib", "vdd", "vdd"], "sky130_fd_pr__pfet_01v8"),
+    }
+    listed = noisesplit.members(owners, "chain_other", frequency, VOLTS_PER_ELECTRON)
+    single = noisesplit.measure.enc(frequency, np.sqrt(flat), VOLTS_PER_ELECTRON)
+    assert [(count, nodes) for _, count, _, nodes in listed] == [(1, "gate nb_c, channel nb_c vss"), (2, "gate pbs_c, channel fold_c vdd")]
+    assert listed[0][0] == pytest.approx(2 * single, rel=1e-9)
+    assert listed[1][0] == pytest.approx(math.sqrt(2) * single, rel=1e-9)
