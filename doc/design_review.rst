@@ -172,6 +172,20 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
      - minor
      - The core's bench is one short transient, each model-bench corner is two block sessions and two events, and the faults are aimed at rows without samples.
      - CI's log and the README's time table: a clean clone ran CI in 606 s on 8 cores with 64 min of CPU, about 210 simulations in all (142 channel runs, of which 120 are matching and trigger samples, 6 fault reruns, and 60 chain-match runs). By CPU time a 2-core machine would take about 35 minutes, which was not run.
+Fourth round
+============
+
+The model, its agreement row, the G error split and the faults were read by one reviewer, and the model was run by another on events that its bench neither fits nor compares (U1 to U4). The plan beyond the specification was then read by a reviewer with the channel's datasheet, netlists and noise traces at hand (V1 to V6, of which V2 and V5 concern the choice of G and are listed here). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - U1
      - The model bench's loaded step puts charge into both inputs at once, so the sensor adds 9.90 pF at each, but the gain fit divided by the 23.25 pF of one input alone. A came out 2.35 times too high (39,200 at tt), and the model's charge deficit and crosstalk as much too low.
      - serious
@@ -182,3 +196,23 @@ The channel with its drawn core was reviewed by running CI on a clean clone with
      - serious
      - One set of definitions for both benches, given in the datasheet. The crosstalk term was tested on the matching bench with ideal charge amplifiers of A = 16,700: it read -0.1582% at 0.62 and -0.2305% at 0.51, where the formula gives -0.1583% and -0.2306%.
      - `make split-ideal` (benches/split_ideal.sp), and the model's split against the matching bench's without mismatch in the datasheet.
+   * - U3
+     - The rest of the collecting chain, 338 e- of the ENC at G = 0 and tt, had no breakdown by device, and the datasheet named the folded cascode's current source and sink and the follower as its members, which no run showed.
+     - minor
+     - The noise split lists that group and the shaper by member, the fingers of one transistor and the units of one resistor summed on their nets. At tt the folded cascode's current source (221 e-) and sink (183 e-) lead, then the core's own bias mirrors on nb_c, pcas_c and ib_c (99, 98, 67, 57 and 52 e-), while the follower gives 6 e-. The datasheet names the members from that run.
+     - `make noise-split` at tt, and the listing's test on synthetic devices.
+   * - U4
+     - The shaper fault's patch said that its input capacitor is about 1.5 pF against 3 pF, while the drawn 54.77 um square MIM is about 6 pF.
+     - minor
+     - The patch states the drawn values: a 38.73 um square of 3.02 pF against 54.77 um of 6.03 pF, from the kit's 2 fF/um² over the drawn side plus 0.15 um at the typical corner.
+     - Reading the patch, and the fault's catch in the sign-off run.
+   * - V2
+     - The eight codes are too coarse for the narrowest line. The line's spread over depth grows by about half of abs(G - G_opt), so the best code gives about 18 keV at mu·tau = 6e-3 cm²/V (0.891 against 0.85) and about 40 keV at 3e-3 (0.618 against 0.72), against some 15 keV at the best G.
+     - serious
+     - Four pins gf0 to gf3 steer the legs of a 4-bit R-2R ladder of the same res_high_po units, which with a fixed part makes up branch c of every leg, so that G = 1 - 0.0201 gf at ga gb gc = 111 and gf = 0000 leaves the coarse codes as they were. The other three legs carry the same network with every switch on, so that all four legs lag alike.
+     - `make fine` (G on the shaped pulse at gf = 0, 1, 5, 10 and 15 at tt, within 0.10% of design), `make gsweep` (the best code with and without gf, and the width each loses to its step), and every locked row in the sign-off run with the new network.
+   * - V5
+     - Measuring every code by the matching bench's method would cost about 62 s of CPU per code and sample, some 4 CPU-hours for the codes at 20 samples and three corners.
+     - minor
+     - G is linear in the steered conductance, so a recorded run measures each branch's share once per sample and sums the shares into every code, checked against a direct measurement at three codes. CI keeps the specification's two G rows.
+     - `make gcodes`, recorded in doc/gcodes.md.

@@ -66,6 +66,9 @@ def say(name, value, digits=5):
 COARSE = {"000": 0.0, "010": 0.109, "001": 0.382, "011": 0.491, "100": 0.509, "110": 0.618, "101": 0.891, "111": 1.0}
 FINE_PINS = ("g_f0", "g_f1", "g_f2", "g_f3")
 
+# Each fine step takes 1/152 of a unit's conductance out of a leg of 55/168 units.
+FINE_STEP = 168 / (152 * 55)
+
 
 @dataclass(frozen=True)
 class Code:
@@ -90,7 +93,7 @@ def codes(fixture_text):
     if fine:
         for step in range(16):
             bits = [(pin, (step >> index) & 1) for index, pin in enumerate(FINE_PINS)]
-            table.append(Code(f"111/{step}", round(1 - 0.02 * step, 4), (("g_a", 1), ("g_b", 1), ("g_c", 1), *bits), True))
+            table.append(Code(f"111/{step}", round(1 - FINE_STEP * step, 4), (("g_a", 1), ("g_b", 1), ("g_c", 1), *bits), True))
     return table, fine
 
 

@@ -86,6 +86,45 @@ def lowpass(time, drive, tau, start=0.0):
     return output
 
 
+def expm(matrix, terms=20):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
+    squarings = max(0, math.ceil(math.log2(norm / 0.5))) if norm > 0.5 else 0
+    scaled = matrix / 2 ** squarings
+    result = term = np.eye(len(matrix))
+    for order in range(1, terms):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def resonator(time, drive, tau, damping):
+    """Unit-gain second-order lag tau^2 y'' + 2 damping tau y' + y = drive, from rest, on a uniform grid.
+
+    The drive is held at its mean over each step, which is exact for a piecewise-linear drive
+    to second order in the step."""
+    time, drive = np.asarray(time, float), np.asarray(drive, float)
+    steps = np.diff(time)
+    step = float(steps[0])
+    if not np.allclose(steps, step, rtol=1e-6, atol=0):
+        raise ModelError("the second-order lag needs a uniform time grid")
+
+    # state (y, tau y')
+    system = np.array([[0.0, 1.0], [-1.0, -2.0 * damping]]) / tau
+    transition = expm(system * step)
+    forcing = np.linalg.solve(system, transition - np.eye(2)) @ np.array([0.0, 1.0 / tau])
+    held = (drive[1:] + drive[:-1]) / 2
+    state = np.zeros(2)
+    output = np.empty_like(drive)
+    output[0] = 0.0
+    for index, value in enumerate(held, start=1):
+        state = transition @ state + forcing * value
+        output[index] = state[0]
+    return output
+
+
 def uniform(time, value, start, stop, points=4000):
     grid = np.linspace(start, stop, points)
     return grid, np.interp(grid, time, value)
@@ -157,7 +196,7 @@ def fit_shaper(time, drive, response, tau1, guess=(10.0, 1e-6, 1e-6)):
     return float(point[0]), float(tau2), float(tau3), math.sqrt(cost / len(time))
 
 
-def fit_lag(time, drive, response, high_pass=False, after=-math.inf):
+def fit_lag(time, drive, response, high_pass=False, after=-math.inf, shortest=1e-11):
     """(gain, tau, relative rms residual) of a one-pole lag, or of its high-pass complement, from drive to response, both from rest.
 
     Only the points from after on are fitted, which leaves out an edge shaped by faster poles.
@@ -181,8 +220,8 @@ def fit_lag(time, drive, response, high_pass=False, after=-math.inf):
         error = (gain * shape - response[used]) / scale
         return float(error @ error), gain
 
-    # golden-section search over log tau, from 10 ps to the window's length
-    low, high = math.log(1e-11), math.log(time[-1] - time[0])
+    # golden-section search over log tau, from the shortest to the window's length
+    low, high = math.log(shortest), math.log(time[-1] - time[0])
     ratio = (math.sqrt(5) - 1) / 2
     inner = high - ratio * (high - low), low + ratio * (high - low)
     values = [cost(inner[0])[0], cost(inner[1])[0]]
@@ -204,6 +243,32 @@ def fit_lag(time, drive, response, high_pass=False, after=-math.inf):
     return gain, math.exp(log_tau), math.sqrt(error / np.count_nonzero(used))
 
 
+def fit_resonator(time, drive, response):
+    """(gain, tau, damping, relative rms residual) of a second-order lag from drive to response, both from rest."""
+    time, drive, response = (np.asarray(array, float) for array in (time, drive, response))
+    scale = float(np.max(np.abs(response)))
+    if not scale > 0:
+        raise ModelError("the response is flat, so there is no second-order lag to fit")
+    _, first, _ = fit_lag(time, drive, response)
+
+    def residual(point):
+        gain, log_tau, damping = point
+        if not 0.05 < damping < 5:
+            return np.full(len(time), 1e3)
+        return (gain * resonator(time, drive, math.exp(log_tau), damping) - response) / scale
+
+    # start underdamped and overdamped, and keep the better
+    best = None
+    for damping in (0.6, 1.5):
+        point, cost, converged = levenberg(residual, [1.0, math.log(first / (2 * damping)), damping])
+        if converged and (best is None or cost < best[1]):
+            best = (point, cost)
+    if best is None:
+        raise ModelError(f"the second-order fit did not converge in {ITERATIONS} iterations from any start")
+    point, cost = best
+    return float(point[0]), math.exp(point[1]), float(point[2]), math.sqrt(cost / len(time))
+
+
 def fit_decay(time, value, start, floor=0.05):
     """1/e time and relative rms residual of an exponential fall to zero after start."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -222,19 +287,23 @@ def fit_decay(time, value, start, floor=0.05):
     return -1 / slope, rms
 
 
-def path_skew(time, core_c, core_nc, difference, gain_c, gain_nc, tau):
+def path_skew(time, core_c, core_nc, difference, gain_c, gain_nc, tau, damping):
     """(skew, static) of the difference stage's paths from a step of both cores, all from rest.
 
     The difference is gain_c L(core_c, tau) - gain_nc L(core_nc, tau + skew) + static L(core_nc, tau),
-    with L a one-pole lag, solved to first order in skew and static by least squares."""
+    with L the stage's second-order lag, solved to first order in skew and static by least squares."""
     time, core_c, core_nc, difference = (np.asarray(array, float) for array in (time, core_c, core_nc, difference))
     scale = float(np.max(np.abs(core_c)))
     if not scale > 0:
         raise ModelError("the cores do not step, so the paths cannot be told apart")
+
+    def lag(signal, constant):
+        return resonator(time, signal, constant, damping)
+
     nudge = 0.01 * tau
-    lag_nc = lowpass(time, core_nc, tau)
-    slope_nc = (lowpass(time, core_nc, tau + nudge) - lowpass(time, core_nc, tau - nudge)) / (2 * nudge)
-    rest = difference - gain_c * lowpass(time, core_c, tau) + gain_nc * lag_nc
+    lag_nc = lag(core_nc, tau)
+    slope_nc = (lag(core_nc, tau + nudge) - lag(core_nc, tau - nudge)) / (2 * nudge)
+    rest = difference - gain_c * lag(core_c, tau) + gain_nc * lag_nc
     columns = np.column_stack([-gain_nc * slope_nc, lag_nc])
     (skew, static), *_ = np.linalg.lstsq(columns, rest, rcond=None)
     if not abs(skew) < tau:
@@ -675,17 +744,21 @@ def fit_chain(folder, header, netlist, vdd, csa):
     levels = {vector: measure.baseline(time, step[vector], *QUIET) for vector in ("v(out_c)", "v(diff)", "v(shape)")}
     grid, pin = uniform(time, step["v(out_c)"] - levels["v(out_c)"], EVENT - 0.2e-6, EVENT + 0.8e-6, 2000)
     _, difference = uniform(time, step["v(diff)"] - levels["v(diff)"], EVENT - 0.2e-6, EVENT + 0.8e-6, 2000)
-    _, tau_diff, rms = fit_lag(grid, pin, difference)
+    _, tau_diff, damping, rms = fit_resonator(grid, pin, difference)
+    say("diff_fit_residual_pct", rms * 100, 3)
     if rms > LAG_RESIDUAL:
-        raise ModelError(f"the difference amplifier's step fits a single pole only to {rms:.1%}")
+        raise ModelError(f"the difference amplifier's step fits a second-order lag only to {rms:.1%}")
     fitted["tau_diff"] = tau_diff
+    fitted["damping_diff"] = damping
 
     # The step response alone cannot tell which pole is the differentiator's (swapping
     # tau1 with another pole and scaling K gives the same pulse), so stage 1 is fitted
     # first at its own output, o1, after the edge that its amplifier's bandwidth shapes.
     grid, drive = uniform(time, step["v(diff)"] - levels["v(diff)"], EVENT - 0.2e-6, EVENT + 12e-6, 3000)
     _, first = uniform(time, step["v(xshaper.o1)"] - measure.baseline(time, step["v(xshaper.o1)"], *QUIET), EVENT - 0.2e-6, EVENT + 12e-6, 3000)
-    stage1, tau1, rms = fit_lag(grid, drive, first, high_pass=True, after=EVENT + STAGE1_EDGE)
+    # Start the search above the edge left out: a faster CR leaves almost nothing after the
+    # edge, and a huge gain on it then fits the tail of the difference stage's ringing.
+    stage1, tau1, rms = fit_lag(grid, drive, first, high_pass=True, after=EVENT + STAGE1_EDGE, shortest=STAGE1_EDGE / 2)
     say("shaper_stage1_residual_pct", rms * 100, 3)
     if rms > SHAPER_RESIDUAL:
         raise ModelError(f"the shaper's first stage fits a single CR only to {rms:.2%}")
@@ -746,7 +819,7 @@ def fit_paths(folder, csa, chain):
     _, core_nc = uniform(table["time"], table["v(xcsa.vo_nc)"] - levels["v(xcsa.vo_nc)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
     _, difference = uniform(table["time"], table["v(diff)"] - levels["v(diff)"], EVENT - 0.1e-6, EVENT + 1.9e-6, 4000)
     gains = {side: csa[side]["follower_loaded"] / chain["loading"][side] * chain[f"a_{side}_111"] for side in ("c", "nc")}
-    skew, static = path_skew(grid, core_c, core_nc, difference, gains["c"], gains["nc"], chain["tau_diff"])
+    skew, static = path_skew(grid, core_c, core_nc, difference, gains["c"], gains["nc"], chain["tau_diff"], chain["damping_diff"])
     return {"tau_diff_c": chain["tau_diff"], "tau_diff_nc": chain["tau_diff"] + skew, "path_skew": skew, "path_static": static,
             "follower_scale_nc": 1 - static / gains["nc"]}
 
@@ -783,7 +856,7 @@ def parameters(csa, chain, vdd):
     for name in SETTINGS:
         card[f"a_c_{name}"] = chain[f"a_c_{name}"]
         card[f"a_nc_{name}"] = chain[f"a_nc_{name}"]
-    for name in ("tau_diff_c", "tau_diff_nc", "k_shaper", "tau1", "tau2", "tau3", "v_bl", "v_os", "v_s", "tau_stage", "tau_integrate", "tau_trig"):
+    for name in ("tau_diff_c", "tau_diff_nc", "damping_diff", "k_shaper", "tau1", "tau2", "tau3", "v_bl", "v_os", "v_s", "tau_stage", "tau_integrate", "tau_trig"):
         card[name] = chain[name]
     card["v_clamp"] = V_CLAMP
     return card
@@ -820,6 +893,7 @@ def report(card, csa, chain, temperature):
         say(f"a_c_{name}", card[f"a_c_{name}"])
         say(f"a_nc_{name}", card[f"a_nc_{name}"])
     say("tau_diff_ns", card["tau_diff_c"] * 1e9)
+    say("damping_diff", card["damping_diff"], 4)
     say("path_skew_ps", chain["path_skew"] * 1e12, 4)
     say("path_static_pct", chain["path_static"] * 100, 4)
     say("k_shaper", card["k_shaper"])

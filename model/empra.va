@@ -6,7 +6,7 @@
 module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     inout in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd;
     electrical in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd;
-    electrical vo_c, vo_nc, diff_c, diff_nc, diff, lag1, stage2, stage3, lagged, sense, decision;
+    electrical vo_c, vo_nc, diff_c, diff_nc, rate_c, rate_nc, diff, lag1, stage2, stage3, lagged, sense, decision;
 
     // setting and supply
     parameter real g = 1 from [0:1];
@@ -40,12 +40,13 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
     parameter real a_follower_c = 1 from (0:inf);
     parameter real a_follower_nc = 1 from (0:inf);
 
-    // difference at the eight codes ga gb gc, each path with its own pole
+    // difference at the eight codes ga gb gc, each path a second-order lag of its own
     parameter real a_c_000 = 1, a_c_010 = 1, a_c_001 = 1, a_c_011 = 1, a_c_100 = 1, a_c_110 = 1, a_c_101 = 1, a_c_111 = 1;
     parameter real a_nc_000 = 0, a_nc_010 = 0.109, a_nc_001 = 0.382, a_nc_011 = 0.491;
     parameter real a_nc_100 = 0.509, a_nc_110 = 0.618, a_nc_101 = 0.891, a_nc_111 = 1;
     parameter real tau_diff_c = 20e-9 from (0:inf);
     parameter real tau_diff_nc = 20e-9 from (0:inf);
+    parameter real damping_diff = 1 from (0:inf);
 
     // shaper
     parameter real k_shaper = 16;
@@ -115,8 +116,10 @@ module empra(in_c, in_nc, tp, ten_c, ten_nc, vth, shape, trig, gnd);
         // followers and difference, as excursions from the reference
         follower_c = a_follower_c * (V(vo_c, gnd) - v_in_c);
         follower_nc = a_follower_nc * (V(vo_nc, gnd) - v_in_nc);
-        I(diff_c, gnd) <+ V(diff_c, gnd) - a_c * follower_c + tau_diff_c * ddt(V(diff_c, gnd));
-        I(diff_nc, gnd) <+ V(diff_nc, gnd) - a_nc * follower_nc + tau_diff_nc * ddt(V(diff_nc, gnd));
+        I(rate_c, gnd) <+ V(rate_c, gnd) - tau_diff_c * ddt(V(diff_c, gnd));
+        I(diff_c, gnd) <+ V(diff_c, gnd) - a_c * follower_c + 2 * damping_diff * V(rate_c, gnd) + tau_diff_c * ddt(V(rate_c, gnd));
+        I(rate_nc, gnd) <+ V(rate_nc, gnd) - tau_diff_nc * ddt(V(diff_nc, gnd));
+        I(diff_nc, gnd) <+ V(diff_nc, gnd) - a_nc * follower_nc + 2 * damping_diff * V(rate_nc, gnd) + tau_diff_nc * ddt(V(rate_nc, gnd));
         I(diff, gnd) <+ V(diff, gnd) - V(diff_c, gnd) + V(diff_nc, gnd);
 
         // shaper: one differentiator and two integrators

@@ -116,7 +116,7 @@ def test_codes_follow_the_fixture():
     table, fine = gsweep.codes(".param g_a=1 g_b=1 g_c=1\n.param g_f0=0 g_f1=0 g_f2=0 g_f3=0\n")
     assert fine and len(table) == 24
     five = next(code for code in table if code.name == "111/5")
-    assert five.gain == pytest.approx(0.9)
+    assert five.gain == pytest.approx(0.8995)
     assert dict(five.pins) == {"g_a": 1, "g_b": 1, "g_c": 1, "g_f0": 1, "g_f1": 0, "g_f2": 1, "g_f3": 0}
     with pytest.raises(gsweep.SweepError):
         gsweep.codes(".param g_f0=0 g_f1=0\n")

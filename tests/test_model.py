@@ -55,6 +55,37 @@ def test_lag_fit_returns_gain_and_pole():
     assert rms < 1e-4
 
 
+def test_second_order_lag_matches_its_step_response():
+    print("unit steps through second-order lags of 40 ns, under, critically and over damped")
+    time = np.linspace(0, 1e-6, 2001)
+    drive = np.ones_like(time)
+    tau = 40e-9
+    for damping in (0.5, 1.0, 2.0):
+        output = model.resonator(time, drive, tau, damping)
+        if damping < 1:
+            ringing = math.sqrt(1 - damping ** 2) / tau
+            exact = 1 - np.exp(-damping * time / tau) * (np.cos(ringing * time) + damping / math.sqrt(1 - damping ** 2) * np.sin(ringing * time))
+        elif damping == 1:
+            exact = 1 - np.exp(-time / tau) * (1 + time / tau)
+        else:
+            fast, slow = ((-damping - sign * math.sqrt(damping ** 2 - 1)) / tau for sign in (1, -1))
+            exact = 1 + (fast * np.exp(slow * time) - slow * np.exp(fast * time)) / (slow - fast)
+        assert np.max(np.abs(output - exact)) < 1e-9, damping
+    with pytest.raises(model.ModelError):
+        model.resonator(np.array([0, 1e-9, 3e-9, 4e-9]), np.ones(4), tau, 0.7)
+
+
+def test_second_order_fit_returns_gain_pole_and_damping():
+    print("a 30 ns lag with damping 0.45 and a gain of -0.8 on a 100 ns ramp")
+    time = np.linspace(0, 1e-6, 2001)
+    drive = np.clip((time - 0.1e-6) / 100e-9, 0, 1)
+    gain, tau, damping, rms = model.fit_resonator(time, drive, -0.8 * model.resonator(time, drive, 30e-9, 0.45))
+    assert gain == pytest.approx(-0.8, rel=1e-4)
+    assert tau == pytest.approx(30e-9, rel=1e-3)
+    assert damping == pytest.approx(0.45, rel=1e-3)
+    assert rms < 1e-5
+
+
 def test_decay_fit_and_reset_current():
     print("a 130 us decay, and I0 of 100 pA back from its slope over 500 fF")
     time = np.linspace(0, 400e-6, 801)

@@ -49,13 +49,15 @@ The ENC at G = 0 splits by source as below at tt (`make noise-split` on the work
 | Input devices, 1/f | 355 | 16.4% |
 | Sensor, bias resistors and bulk current | 367 | 17.6% |
 | Reset and its replica | 47 | 0.3% |
-| Collecting chain, the rest (folded cascode's current source and sink, follower) | 338 | 14.9% |
+| Collecting chain, the rest (folded cascode's current source and sink, the core's bias mirrors) | 338 | 14.9% |
 | Non-collecting chain | 178 | 4.1% |
 | Difference amplifier | 166 | 3.6% |
 | Shaper | 406 | 21.5% |
 | Bias cell | 219 | 6.2% |
 | Trigger and bench sources | 13 | 0.0% |
 | All, in quadrature | 876 | |
+
+Within the collecting chain's rest, the folded cascode's current source (pbs_c, 221 e-) and sink (nbs_c, 183 e-) lead, followed by the core's own bias mirrors on nb_c, pcas_c and ib_c (99, 98, 67, 57 and 52 e-). The follower gives 6 e-. In the shaper, stage 1's feedback resistor (205 e-) and stage 2's resistor from its middle node to the op-amp's input (202 e-) lead, then the resistor from o1 into the middle node (141 e-) and the two op-amps, whose mirror and input devices give 65 to 112 e- each. These members come from `make noise-split` at tt on the working tree of this release, which lists each group by member with the fingers of one device summed on their nets.
 
 The largest single sources are the bulk current's shot noise on the collecting grid (311 e-), two of the shaper's resistors (205 and 202 e-), the collecting grid's bias resistor (195 e-) and the bias cell's mirror for the collecting chain (158 e-).
 
