@@ -216,7 +216,9 @@ def table(folder, output, command, samples):
         "## Sum against the direct measurement",
         "",
         "At three codes G was also measured as the matching bench measures it, from 27 fC test pulses on each chain "
-        "with quiet twins. The difference is the sum's error in % of the direct G.",
+        "with quiet twins. The difference is the sum's error in % of the direct G. The sum reads high where a code steers "
+        "several branches. The most likely cause is the load that every branch at in_nc puts on the nc follower, whose "
+        "output resistance carries the current of them all, which a sum of single branches leaves out.",
         "",
         "| Code | " + " | ".join(f"{corner} direct | {corner} difference mean | {corner} difference 3 sigma" for corner in CORNERS) + " |",
         "|---" * (1 + 3 * len(CORNERS)) + "|",
