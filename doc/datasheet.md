@@ -111,6 +111,24 @@ Each cell gives the mean and 3 sigma over the 20 samples of the sign-off run at 
 
 The spread comes from the capacitor and resistor ratios, and the sum follows the G error within 0.12% in every sample. Without mismatch at tt, the difference output's own steps at the peak time give exactly the sum (-0.109% at 0.62), while the shaped pulses give -0.164%. The rest, about -0.06%, is not in the difference output's steps, which move by only 0.01% between 1.5 and 6 us. It most likely comes from the first half microsecond after the event, where the two paths settle differently (design review S4) and which the shaped peak weighs while steps read at one time do not.
 
+## Fine G
+
+gf0 to gf3 set G below 1 in steps of 0.0201. Branch c of every leg of the difference network (the conductance of 8 units, 0.382 of the whole) is a fixed part of 50 2/3 units beside a 4-bit R-2R ladder of the same res_high_po units, with legs of 19 units and arms of 9 1/2. In the in_nc leg, gf steers the ladder's legs to the reference, so that gf = k takes k/152 of a unit's conductance out of in_nc. The ladder's output resistance is the same at every code, so the noise gain and the collecting chain's gain stay as they are, and gf = 0000 leaves the coarse codes unchanged. A single string for the 0.02 step would need 153 units, and by calculation from the kit's 9 fF of body capacitance for each unit its lag of about 0.75 us would shave some 10% off that step on the 2 us pulse. The in_c, reference and feedback legs carry the same network with every switch on, so that all four legs lag alike and the lag cancels at G = 1.
+
+| gf | Design G | G at tt (fine bench, no mismatch) | Difference from design (%) |
+|---|---|---|---|
+| 0 | 1.0000 | 1.0010 | +0.100 |
+| 1 | 0.9799 | 0.9796 | -0.028 |
+| 5 | 0.8995 | 0.8990 | -0.059 |
+| 10 | 0.7990 | 0.7994 | +0.051 |
+| 15 | 0.6986 | 0.6987 | +0.020 |
+
+Each row is measured as the matching bench measures G, from the shaped peaks of 27 fC through each test capacitor in turn with quiet twins (`make fine`, run build/fine). The collecting chain's peak moves by only 0.33% from gf = 0 to 15 (214.24 to 214.94 mV), most likely the collecting pulse's crosstalk into the nc chain, which a smaller G subtracts less of. The test capacitors' own ratio, about +0.05%, is part of every figure. [gcodes.md](gcodes.md) gives every code with its spread in mismatch samples at three corners, and the ENC at each code (1330 e- at gf = 0 down to 1156 e- at gf = 15, at tt). Its sum of branch shares reads up to 0.39% above the direct G where a code steers several branches, so its own check of the sum, held within 0.5% at the mean and 3 sigma, is met at tt (0.40%) and missed at ss_cold (0.51%) and ff_hot (0.64%).
+
+The fine G costs 692 more units, a larger main compensation capacitor (5.6 pF in place of 3.9 pF, which holds the main loop's phase margin at 59 degrees against the strings' lag) and more CPU time in every run of the channel (at tt, 118 s in place of 111 s for the matching bench and 205 s in place of 166 s for the stability bench, `signoff sim` with `--samples 0` on a shared machine).
+
+The model bench now stops at its fit of the difference stage, whose step from out_c no longer fits one pole within 5% (6.1% at tt, against 4.5% before), because the strings delay its start by some 25 ns. The model's figures in this sheet predate the fine G.
+
 ## Drawn core
 
 ![Layout of csa_pair](layout.png)
