@@ -127,6 +127,8 @@ Each row is measured as the matching bench measures G, from the shaped peaks of 
 
 The fine G costs 692 more units, a larger main compensation capacitor (5.6 pF in place of 3.9 pF, which holds the main loop's phase margin at 59 degrees against the strings' lag) and more CPU time in every run of the channel (at tt, 118 s in place of 111 s for the matching bench and 205 s in place of 166 s for the stability bench, `signoff sim` with `--samples 0` on a shared machine).
 
+The matching rows in this sheet predate the fine G as well. With it, 10 mismatch samples at tt (`signoff sim` of the matching bench with `--samples 10`, run build/sim-matching-tt-s10) put the residual at G = 1 at 0.097% mean and 0.178% sigma, within -0.44% to 0.63% at 3 sigma, and the G errors at 0.62 and 0.51 within -0.53% to 0.14% and -0.46% to 0.35%. The samples draw other values than the sign-off run's, because the network holds more devices. Without mismatch the residual is 0.107% at tt, 0.077% at ss_cold and 0.231% at ff_hot, against 0.081%, 0.062% and 0.196% before.
+
 The model bench now stops at its fit of the difference stage, whose step from out_c no longer fits one pole within 5% (6.1% at tt, against 4.5% before), because the strings delay its start by some 25 ns. The model's figures in this sheet predate the fine G.
 
 ## Drawn core
