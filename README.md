@@ -18,20 +18,22 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 |---|---|---|---|---|
 | Shaped peak of a CPG event, 27 fC collected, G = 1 | 172.8 to 259.2 mV | 185.0 mV (208.4 mV at tt) | ss_cold | extracted core |
 | Gain at G = 0 | 6.4 to 9.6 mV/fC | 6.98 mV/fC (7.87 at tt, 8.89 at ff_hot) | ss_cold | extracted core |
-| Residual of 27 fC on both grids at G = 1 | within 2% | 0.53% | ff_hot, 3 sigma | extracted core |
-| G at 0.62, error | within 3% | -0.62% | ss_cold, 3 sigma | extracted core |
-| G at 0.51, error | within 3% | -0.52% | ss_cold, 3 sigma | extracted core |
-| ENC at G = 0, from .noise | 1000 e- or less | 946 e- (876 at tt) | ff_hot | extracted core |
-| Integral nonlinearity to 100 fC | 0.5% FS or less | 0.069% FS | ff_hot | extracted core |
-| Trigger margin, fires on 8 fC | 0 mV or more | 15.7 mV | ss_cold, 3 sigma | extracted core |
-| Trigger margin, quiet on 2 fC | 0 mV or more | 12.8 mV | ff_hot, 3 sigma | extracted core |
+| Residual of 27 fC on both grids at G = 1 | within 2% | 0.59% | ff_hot, 3 sigma | extracted core |
+| G at 0.62, error | within 3% | -0.54% | ss_cold, 3 sigma | extracted core |
+| G at 0.51, error | within 3% | -0.47% | ss_cold, 3 sigma | extracted core |
+| ENC at G = 0, from .noise | 1000 e- or less | 947 e- (876 at tt) | ff_hot | extracted core |
+| Integral nonlinearity to 100 fC | 0.5% FS or less | 0.066% FS | ff_hot | extracted core |
+| Trigger margin, fires on 8 fC | 0 mV or more | 17.4 mV | ss_cold, 3 sigma | extracted core |
+| Trigger margin, quiet on 2 fC | 0 mV or more | 14.8 mV | ff_hot, 3 sigma | extracted core |
 | Power at tt | 3.5 mW or less | 2.33 mW | tt | extracted core |
 | Reset decay time constant | 50 us or more | 94 us | ff_hot | extracted core |
-| Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.9 / 61.4 / 75.8 degrees | tt, ff_hot, ff_hot | extracted core |
-| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.29% | ff_hot | model, and transistors with the extracted core |
+| Phase margin, CSA / difference amplifier / shaper, at G = 1 and G = 0 | 45 degrees or more | 76.2 / 59.4 / 75.8 degrees | tt, tt, ff_hot | extracted core |
+| Model against the transistors, shaped peak of the CPG event at 27 fC | within 3% | -0.17% | ff_hot | model, and transistors with the extracted core |
+| Model against the transistors on 2 to 100 fC at G = 0 and the CPG event at four codes (the project's own target) | within 1% | -0.30% | ff_hot, 27 fC | model, and transistors with the extracted core |
+| Model against the transistors, trigger's firing time on 8 fC (the project's own target) | within 20 ns | -15.4 ns | ff_hot | model, and transistors with the extracted core |
 | Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.29% | ff_hot, 3 sigma | extracted core alone |
-| Peaking time (stretch row) | 1.6 to 2.4 us | 2.60 us, missed | ss_cold | extracted core |
-| ENC at G = 1 (stretch row) | 1400 e- or less | 1480 e-, missed | ff_hot | extracted core |
+| Peaking time (stretch row) | 1.6 to 2.4 us | 2.62 us, missed | ss_cold | extracted core |
+| ENC at G = 1 (stretch row) | 1400 e- or less | 1481 e-, missed | ff_hot | extracted core |
 
 The drawn core passes DRC and LVS. The model is the Verilog-A file model/empra.va, compiled by OpenVAF, with every parameter fitted to block runs at the corner being signed off. Three planted faults are caught: a capacitor unit mapped to the wrong chain (by LVS), the shaper's input capacitor halved (by the gain row) and the difference amplifier's inputs swapped in the channel netlist (by the model's row). [doc/datasheet.md](doc/datasheet.md) gives the pins, every corner, the split of the G error and of the ENC, the model's parameters and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists the two stretch rows that are missed.
 
