@@ -270,15 +270,32 @@ The sensor is the CPG crystal that the specification's sensor model stands for. 
 
 Each depth's event becomes two PWL currents out of grid_c and grid_nc. They are sampled every 2 ns, every 1/40 of delta along the path inside the near field, and with a 40 ps ramp at each carrier's start and arrival, so that the electrons' last 10 ns at the anode are resolved. The run checks that the charge which ngspice integrates from each PWL matches the PWL's own within 0.2%, and that the PWL matches the closed-form charge of its carriers within 0.1% of the event.
 
-One deck at each depth holds a sensor and a model instance for every pair of mu·tau and G, all driven by that depth's currents through current-controlled copies. G runs from 0 to 1 in steps of 0.02 and takes the eight codes as well. The depths are every 0.025 of the thickness, and every 0.005 over the last 0.05 before the anode, 49 in all. The shaped peak of each event is read above its baseline, and a pulse still above 30% of its peak at the end of the run is refused.
+One deck at each depth holds a sensor and a model instance for every pair of mu·tau and G, all driven by that depth's currents through current-controlled copies. G runs from 0 to 1 in steps of 0.02 and takes every code as well. The depths are every 0.025 of the thickness, and every 0.005 over the last 0.05 before the anode, 49 in all. The shaped peak of each event is read above its baseline, and a pulse still above 30% of its peak at the end of the run is refused.
 
 The ENC at each code is measured on the transistors by the noise bench's method, a 27 fC pulse on grid_c for the signal and `.noise` at the shaper output. Between the codes, ENC² is fitted as a quadratic in G with a linear term, because each input's series noise also drives the other grid through the 14 pF. The ENC is charge on grid_c alone, so it is turned into volts at each G with the model's own single-grid gain.
 
 The line is formed from 20,001 events uniform in depth, whose peaks are interpolated linearly between the simulated depths. It is blurred by a Gaussian that holds the ENC and the Fano term, and is scaled so that its mean inside its FWHM lies at 662 keV. The FWHM is read between the half-maximum crossings nearest the maximum, each interpolated between samples. At strong trapping a low G gives a narrow peak of near-cathode events on a broad continuum, which a width alone would choose. So the run also gives the share of events inside the FWHM, and the best G is the narrowest line that holds at least half of them (a Gaussian holds 76%).
 
-Five depths at mu·tau = 6e-3 cm²/V are also run on the transistors at the best code, and their shaped peaks are set against the model's, which should agree within 1%. The fine control gf is used when the bench fixture sets g_f0 to g_f3. Until then, the run says plainly that the best code with gf is not available.
+Five depths at mu·tau = 6e-3 cm²/V are also run on the transistors at the best code, and their shaped peaks are set against the model's, which should agree within 1%. The codes are the eight coarse ones and the sixteen fine ones at their design G.
 
-In the run recorded in gsweep.md, the best G at each mu·tau lies within 0.02 of the first-order figure (lambda/T - 1)/(lambda/T + 1), and the ENC makes most of the width. At mu·tau = 6e-3 cm²/V the best G and its width are close to the 16 keV FWHM at G near 0.86 measured in "A front-end ASIC for co-planar grid sensors" (section IV). The eight codes lose most at strong trapping, where no code lies near the best G. There the narrowest code is 000, a peak of near-cathode events that holds only about a sixth of the events inside its FWHM, which the rule above sets aside.
+The table gives the sweep's results at tt with the grids' near field at 0.02 of the thickness (`make gsweep` on the working tree of this release, 24 minutes of wall time with two simulations at a time). Beside it, "A front-end ASIC for co-planar grid sensors" (section IV) measured 16 keV FWHM (2.4%) at 662 keV with G near 0.86 and a 5 us shaper. The paper's text does not give that sensor's electron mu·tau.
+
+| Electron mu·tau (cm²/V) | First-order G | Best G | FWHM (keV) | FWHM (%) | Events inside | Best coarse code | Its FWHM (keV) | Best fine code (gf) | Its FWHM (keV) | Electronic share |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3e-3 | 0.72 | 0.72 | 15.5 | 2.35 | 73% | 110 (0.618) | 36.8 | 14 (0.719) | 15.6 | 89% |
+| 6e-3 | 0.85 | 0.86 | 15.1 | 2.27 | 73% | 101 (0.891) | 16.7 | 7 (0.859) | 15.0 | 95% |
+| 1e-2 | 0.91 | 0.92 | 14.9 | 2.26 | 73% | 101 (0.891) | 16.3 | 4 (0.920) | 14.9 | 96% |
+| 3e-2 | 0.97 | 0.98 | 14.9 | 2.25 | 73% | 111 (1) | 15.3 | 1 (0.980) | 14.9 | 96% |
+
+![FWHM against G](gsweep.png)
+
+FWHM against G at the four mu·tau (`make gsweep` at tt). Dots mark the codes, and dotted lines hold less than half of their events inside the FWHM.
+
+The best G lies within 0.02 of the first-order figure (lambda/T - 1)/(lambda/T + 1) at every mu·tau, and at 6e-3 cm²/V the sweep's 15.1 keV at G = 0.86 sits close to the measured 16 keV at G near 0.86. The ENC makes 89 to 96% of the width (the square of the noise-only FWHM over the square of the FWHM), so the noise work pays more than any finer G. The coarse codes lose up to 21 keV at strong trapping, where no code lies near the best G, while the fine codes lose at most 0.05 keV. At mu·tau = 3e-3 cm²/V the narrowest coarse code is 000 at 19.1 keV, a peak of near-cathode events that holds only 15% of the events inside its FWHM, which the rule above sets aside. With a near field of 0.07 the best G is the same within 0.02, the widths grow by about 0.7 keV and only about 60% of the events fall inside the FWHM, because the near-anode events form a tail. Five depths at mu·tau = 6e-3 cm²/V on the transistors at the fine code 7 agree with the model within 0.24%, and a model event takes 58 ms of CPU against 43 s on the transistors. [gsweep.md](gsweep.md) gives every figure of the run.
+
+### Codes
+
+[gcodes.md](gcodes.md) gives every coarse and fine code as the sum of its branches' shares, with the mean and 3 sigma over the mismatch samples at three corners (`make gcodes`), and the ENC at the coarse codes and at gf = 0, 5, 10 and 15 at tt. Choose the fine code nearest the best G of your sensor from that table. The coarse codes stay the specification's settings, with G = 0.618 and 0.509 held to their rows in every sign-off run.
 
 ## Count rate
 
