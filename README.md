@@ -32,10 +32,11 @@ The figures below come from the sign-off run of this release (`make signoff`), a
 | Model against the transistors on 2 to 100 fC at G = 0 and the CPG event at four codes (the project's own target) | within 1% | -0.30% | ff_hot, 27 fC | model, and transistors with the extracted core |
 | Model against the transistors, trigger's firing time on 8 fC (the project's own target) | within 20 ns | -15.4 ns | ff_hot | model, and transistors with the extracted core |
 | Charge amplifier step difference, 27 fC on both grids (signoff/csa_pair.toml) | within 2% | -0.29% | ff_hot, 3 sigma | extracted core alone |
+| 662 keV line at electron mu·tau = 6e-3 cm²/V, FWHM at the best fine code (`make gsweep`, not a sign-off row) | none | 15.0 keV (2.27%) at gf = 7, G = 0.859, against 16.7 keV at the best coarse code 101 | tt | model, with ENC from the transistors with the extracted core |
 | Peaking time (stretch row) | 1.6 to 2.4 us | 2.62 us, missed | ss_cold | extracted core |
 | ENC at G = 1 (stretch row) | 1400 e- or less | 1481 e-, missed | ff_hot | extracted core |
 
-The drawn core passes DRC and LVS. The model is the Verilog-A file model/empra.va, compiled by OpenVAF, with every parameter fitted to block runs at the corner being signed off. Three planted faults are caught: a capacitor unit mapped to the wrong chain (by LVS), the shaper's input capacitor halved (by the gain row) and the difference amplifier's inputs swapped in the channel netlist (by the model's row). [doc/datasheet.md](doc/datasheet.md) gives the pins, every corner, the split of the G error and of the ENC, the model's parameters and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists the two stretch rows that are missed.
+The drawn core passes DRC and LVS. The model is the Verilog-A file model/empra.va, compiled by OpenVAF, with every parameter fitted to block runs at the corner being signed off. Three planted faults are caught: a capacitor unit mapped to the wrong chain (by LVS), the shaper's input capacitor halved (by the gain row) and the difference amplifier's inputs swapped in the channel netlist (by the model's row). [doc/datasheet.md](doc/datasheet.md) gives the pins, the choice of G for a sensor's trapping, every corner, the split of the G error and of the ENC, the model's parameters and the schematic against the extracted core, [doc/crossings.md](doc/crossings.md) the crossing runs, and signoff/pending lists the two stretch rows that are missed.
 
 ![Layout of the charge-amplifier pair](doc/layout.png)
 
