@@ -95,10 +95,10 @@ CI runs about 210 simulations: 22 plain channel runs, 120 matching and trigger s
 | layout | csa_pair.tcl, the Magic script that draws the core, and plot.py, which draws its picture |
 | model | empra.va, the Verilog-A model of the channel |
 | channel | empra.spice, the channel above the leaf cells, with estimated wire loads |
-| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks and the comparison bench's event deck in benches/model, the matching bench with ideal charge amplifiers, and the configurations of the crossing, recovery and fringe runs |
-| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability, model and model_events benches, the ENC split, the fringe removal and the crossing table |
+| benches | The sensor model, the bench fixture, one ngspice deck for each bench, the model bench's block decks and the comparison bench's event deck in benches/model, the matching bench with ideal charge amplifiers, the fine G and code table decks, the G sweep's noise deck in benches/gsweep, and the configurations of the crossing, recovery, fringe and recorded runs |
+| empra | Python measurements (pulse peak and timing, ENC, INL, loop gain, the G error split), the stability, model and model_events benches, the CPG sensor's induced currents and the G sweep, the code table, the ENC split, the fringe removal and the crossing table |
 | tests | Known-answer tests of the measurements, and their test inputs in tests/cases |
 | signoff | The sign-off configurations of the channel and the core, the locked limits, the model's targets and the pending list |
-| doc | The datasheet, the design review, crossing and recovery results, and a note for each design failure in doc/failures |
+| doc | The datasheet, the design review, crossing and recovery results, the G sweep and the code table, and a note for each design failure in doc/failures |
 
 The benches follow one pattern. Each event runs in its own short transient from the operating point, charge enters the grids as a 100 ns current (or through a test capacitor, for G), and the deck writes its traces for a Python script in empra/post.py that prints the figures. The stability bench breaks each loop with a Tian probe that a script inserts into the very netlist that the tool supplies, because every loop closes inside a leaf cell. It chooses each loop's feedback side by net, so the same probe serves the schematic and the extracted core.
