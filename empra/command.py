@@ -16,6 +16,10 @@ def environment():
     except KeyError as missing:
         raise CommandError(f"{missing} is not set; run this bench through signoff") from None
     try:
-        return folder, netlist, header, float(supply), float(temperature)
+        supply, temperature = float(supply), float(temperature)
     except ValueError:
         raise CommandError(f"SIGNOFF_VDD ({supply}) or SIGNOFF_TEMP ({temperature}) is not a number") from None
+    for path in (netlist, header):
+        if not path.is_file():
+            raise CommandError(f"{path} does not exist")
+    return folder, netlist, header, supply, temperature

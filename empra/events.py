@@ -131,10 +131,6 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     try:
-        for path in (netlist, header):
-            if not path.is_file():
-                raise ModelError(f"{path} does not exist")
-
         # fit the model at this corner
         model.prepare(folder)
         _, _, card = model.fit(folder, header, netlist, vdd)

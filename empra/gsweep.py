@@ -499,7 +499,7 @@ def main():
     started = clock.time()
     corner = corner_name(temperature, vdd)
     try:
-        for path in (netlist, header, FIXTURE, SENSOR):
+        for path in (FIXTURE, SENSOR):
             if not path.is_file():
                 raise SweepError(f"{path} does not exist")
 

@@ -971,10 +971,6 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     try:
-        for path in (netlist, header):
-            if not path.is_file():
-                raise ModelError(f"{path} does not exist")
-
         # compile the model, and load it into every deck of this folder
         prepare(folder)
 

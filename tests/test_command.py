@@ -8,7 +8,11 @@ GIVEN = {"SIGNOFF_DIR": "run", "SIGNOFF_NETLIST": "run/cells.spice", "SIGNOFF_HE
          "SIGNOFF_VDD": "1.7", "SIGNOFF_TEMP": "-20"}
 
 
-def test_reads_the_corner(monkeypatch):
+def test_reads_the_corner(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run").mkdir()
+    for name in ("cells.spice", "header.spice"):
+        (tmp_path / "run" / name).write_text("* empty\n")
     for name, value in GIVEN.items():
         monkeypatch.setenv(name, value)
     folder, netlist, header, supply, temperature = command.environment()
@@ -29,4 +33,14 @@ def test_a_garbled_supply_fails(monkeypatch):
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(command.CommandError, match="1.8V"):
+        command.environment()
+
+
+def test_a_missing_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "header.spice").write_text("* empty\n")
+    for name, value in GIVEN.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(command.CommandError, match="cells.spice"):
         command.environment()
