@@ -10,4 +10,4 @@ Fix: all four legs carry the same branch c, the in_c, reference and feedback cop
 
 The strings still lag inside the loop, where the feedback copy sits. The main loop's phase margin fell from 62.2 to 50.0 degrees at tt, and the difference output overshot a 50 mV step by 17%. Cmain_comp grew from 3.9 to 5.6 pF (53 x 53 um), which brought the crossover from 3.1 to 2.4 MHz and the margin back to 59.4 degrees (stability bench at tt, `--samples 0`). A 7.4 pF capacitor gave 65.8 degrees, and was left out because it slows the slew of the difference output at 100 fC.
 
-Left open: the model bench fits the step from out_c to diff with one pole, and refuses a residual above 5%. The fit left 4.5% before the fine G (6% overshoot, tau_diff 48 ns). With branch c's strings the step starts some 25 ns late, because the legs' transfer admittance lags their driving-point admittance, and the fit leaves 6.1% at 5.6 pF (7.4 pF gives 5.6%, 3.9 pF gives 6.7%), so the model row is not measured. The model needs a delay or a second pole in its difference stage.
+The model bench's one-pole fit of the difference stage could not follow this step: the strings delay its start by some 25 ns, and the fit left 6.1% at 5.6 pF (7.4 pF gives 5.6%, 3.9 pF gives 6.7%) against its bound of 5%. The model's difference stage is now a second-order lag, which fits the same step to 0.43% (model-difference-stage-order).
