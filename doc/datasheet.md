@@ -202,7 +202,7 @@ These come from the model bench of the sign-off run. Before the gain fit used th
 
 ![Model and transistors](model.png)
 
-The CPG event at tt on the transistors and on the model (`signoff sim` of the model bench at tt before the fine G, plotted by `make model`).
+The CPG event at tt on the transistors and on the model (model bench of the sign-off run, plotted by `make plots`).
 
 The model's loop gain with the sensor is A·Cf/C_T with the 23.25 pF that the sensor adds at one input while the other is held, as in the stability bench. Its crossover is that of the model's one pole, fitted to the loaded rise. At tt the stability bench's probe finds the crossover at 3.9 MHz against the model's 3.44 MHz, and a return ratio of 35.5 at 100 kHz and 3.9 at 1 MHz against the model's 34.1 and 3.5. Below 50 kHz the probe's return ratio levels off at about 90 (at 5 to 20 kHz), while the model's one pole gives 130 to 200, so the model's amplifier holds the charge gain of a step but not the loop's shape at low frequencies. The step's A was checked directly: 27 fC into in_c alone with the sensor joined moves in_c by -3.09 uV for a 52.7 mV step, which is A = 17,000. The I0 here is the asymptote of the tanh, and lies above the decay bench's figure, which is read from the slope after a 20 fC step.
 
@@ -238,7 +238,7 @@ The residual's allowance is 30% of the transistors' residual or 0.02% of the sin
 
 ![Residual and trigger, model and transistors](model_events.png)
 
-The residual of 27 fC on both grids at G = 1, and the 8 fC pulse with its trigger, at tt (model_events at tt before the fine G, plotted by `make model-events`). The transistors' residual is a fast pulse that the shaper turns into a bump near 1 us after the event, which the model has through the skew of its nc path.
+The residual of 27 fC on both grids at G = 1, and the 8 fC pulse with its trigger, at tt (model_events bench of the sign-off run, plotted by empra/plot.py as `make model-events` plots its own run). The transistors' residual is a fast pulse that the shaper turns into a bump near 1 us after the event, which the model has through the skew of its nc path. With the fine G in the network, the model's bump peaks about 26% lower than the transistors' at tt and falls more slowly, so its shape is followed less closely than its size.
 
 The model's peaks and trigger reached their targets in three versions before the fine G. The first put the model 1.46% high on 2 fC and 1.00% low on 100 fC at ff_hot (0.73% and -0.70% at tt), so two rows missed at ff_hot. The feedback charge's dependence on level and the nc follower's static share brought every figure within 1%, the worst -0.83% on 27 fC at ff_hot, with a level offset of -0.3 to -0.6% at every charge. Scaling K to the shaper's own peak then took out 0.3% of that offset. With the fine G, the difference stage became a second-order lag, because the network's strings delay and ring its step beyond what one pole can follow. The trigger's lead then grew to 13 ns at tt and 15 ns at ff_hot, inside the 20 ns target, and the residual's error to -0.89 of its allowance at tt.
 
