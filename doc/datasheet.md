@@ -10,11 +10,11 @@ The two charge amplifiers are drawn as one common-centroid core. A behavioural m
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | in_c, in_nc | input | Collecting and non-collecting grid, each through its 1 nF coupling capacitor |
-| tp | input | Test pulse. Rests at 0 V. A step down by Q/500 fF injects charge Q of electron sign into each enabled chain. |
+| tp | input | Test pulse. Rests at 0 V. A step down by Q/500 fF injects charge Q of electron sign into each enabled chain at the test capacitor's nominal 500 fF. The MIM corner moves it (Ct of 431 fF at ff_hot and 561 fF at ss_cold in the model bench's fit), so the test pulse gives relative, not absolute, charge. |
 | ten_c, ten_nc | input | Test capacitor enables, active high. A disabled test capacitor is grounded. |
 | ga, gb, gc | input | Relative gain: 111 for G = 1, 110 for 0.62, 100 for 0.51, 000 for 0 |
 | gf0, gf1, gf2, gf3 | input | Fine relative gain, a binary count gf with gf0 the least bit. With ga gb gc = 111, G = 1 - 0.0201 gf. It acts only while gc = 1. Hold it at 0000 for the coarse codes. |
-| vth | input | Trigger threshold. Set it to the measured baseline of shape plus 35 mV. |
+| vth | input | Trigger threshold. Set it to the measured baseline of shape plus 35 mV. The baseline follows vdd (vbl is 2/7 of vdd), so measure it again whenever the supply moves. |
 | ibias | input | 10 uA into the pin |
 | shape | output | Shaped pulse, positive, on a baseline of about 0.48 V at tt |
 | trig | output | High while shape is above vth, rail to rail |
@@ -75,7 +75,9 @@ Twenty fixed-seed mismatch samples at each corner. The rows are judged at the me
 | Charge amplifier step difference, 27 fC on both grids, of the collecting chain's step (%) | -0.25 | -0.24 | -0.29 | within 2 |
 | Trigger at baseline + 35 mV, margin above the trip point for 8 fC (mV) | 24.7 | 17.4 | 32.5 | 0 or more |
 | Trigger at baseline + 35 mV, margin below the trip point for 2 fC (mV) | 16.7 | 18.7 | 14.8 | 0 or more |
-| Trigger input offset, sigma (mV) | 0.94 | 0.94 | 0.94 | |
+| Trigger input offset, sigma (mV) | 0.94 (20 samples; 1.55 on the draw before the fine G) | 0.94 | 0.94 | |
+
+Budget a threshold with the larger of the two.
 
 The step difference comes from the sign-off run of signoff/csa_pair.toml, whose bench holds the extracted core alone. Bench currents at the levels that the bias cell delivers at tt, each with the bias cell's output resistance at that pin, feed its bias pins, and res_high_po strings equal to the difference network's input at G = 1 load its outputs. G is measured through the test capacitors, from the shaped peaks of 27 fC injected into each chain in turn. Each pulse run has a quiet twin with the same switches and no charge, whose shaped output is subtracted, because every transient starts with a small settling wave of its own, about 0.05 mV at the shaped peak.
 
@@ -133,7 +135,7 @@ Each row is measured as the matching bench measures G, from the shaped peaks of 
 
 The fine G costs 692 more units, a larger main compensation capacitor (5.6 pF in place of 3.9 pF, which holds the main loop's phase margin at 59 degrees against the strings' lag) and more CPU time in every run of the channel (at tt, 118 s in place of 111 s for the matching bench and 205 s in place of 166 s for the stability bench, `signoff sim` with `--samples 0` on a shared machine).
 
-Every figure of the Characteristics and Matching tables comes from the sign-off run with the fine G in place. The samples draw other values than before the fine G, because the network holds more devices, so the trigger's offset spread reads 0.94 mV against 1.55 mV before, from the same trigger. Without mismatch the residual at G = 1 is 0.107% at tt, 0.077% at ss_cold and 0.231% at ff_hot, against 0.081%, 0.062% and 0.196% before (`signoff sim` of the matching bench with `--samples 0` at each corner). The network's strings delay and ring the difference stage's step, so the model's difference stage is a second-order lag fitted to that step.
+Every figure of the Characteristics and Matching tables comes from the sign-off run with the fine G in place. The samples draw other values than before the fine G, because the network holds more devices. Without mismatch the residual at G = 1 is 0.107% at tt, 0.077% at ss_cold and 0.231% at ff_hot, against 0.081%, 0.062% and 0.196% before (`signoff sim` of the matching bench with `--samples 0` at each corner). The network's strings delay and ring the difference stage's step, so the model's difference stage is a second-order lag fitted to that step.
 
 ## Drawn core
 
@@ -303,7 +305,7 @@ The reset returns each amplifier's output at a fixed current I0, so the mean ele
 
 ## Recovery
 
-After power-up from 0 V with every capacitor discharged, the channel needs about 0.2 s before the CSA outputs are within 5 mV of their final level, and a 1 pC overload leaves the shaped output more than 5 mV off its baseline for 1 to 2 ms. [recovery.md](recovery.md) gives the figures at each corner.
+After power-up from 0 V with every capacitor discharged, the channel needs about 0.2 s, during which the charge amplifiers have little or no gain, before the CSA outputs are within 5 mV of their final level, and a 1 pC overload leaves the shaped output more than 5 mV off its baseline for 1 to 2 ms. [recovery.md](recovery.md) gives the figures at each corner.
 
 ## Plots
 

@@ -4,7 +4,7 @@ The reset of each charge amplifier passes only its fixed current I0 (about 100 p
 
 ## Power-up
 
-The supply ramps from 0 V to its corner value in 10 us, and every capacitor, the sensor's 1 nF couplings among them, starts discharged. A node is awake once it stays within 5 mV of its final level.
+The supply ramps from 0 V to its corner value in 10 us, and every capacitor, the sensor's 1 nF couplings among them, starts discharged. The run holds ga gb gc = 111 (G = 1), at which the two chains' start-up cancels at the difference; at G = 0 the shaper output settles later. A node is awake once it stays within 5 mV of its final level.
 
 | Corner | Core output peak (V) | Input awake (ms) | Core output awake (ms) | Shaper output awake (ms) |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ The supply ramps from 0 V to its corner value in 10 us, and every capacitor, the
 | ss_cold | 1.31 | 96 | 198 | 0.12 |
 | ff_hot | 1.12 | 16 | 154 | 0.04 |
 
-The input settles once the clamp has charged the coupling capacitor. The core output then follows the grid's own recovery through its 22 MOhm bias resistor and the 1 nF (a time constant of 22 ms), so the channel needs about 0.2 s after power-up before its baseline is within 5 mV.
+The input settles once the clamp has charged the coupling capacitor. The core output then follows the grid's own recovery through its 22 MOhm bias resistor and the 1 nF (a time constant of 22 ms), so the channel needs about 0.2 s after power-up before its baseline is within 5 mV. The charge amplifiers reach their gain only as their outputs settle, so the channel gives no valid pulse height before the core output is awake.
 
 ## Overload
 
